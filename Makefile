@@ -1,0 +1,101 @@
+# Laufold: 6-bit 250 kS/s switched-capacitor folding ADC on SKY130.
+# `make help` lists the targets.
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+export PDK_ROOT PDK
+PYTHON     ?= python3
+BUILD      := build
+NETDIR     := $(BUILD)/netlist
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
+XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
+CONFIG     := signoff/laufold.toml
+CORNERS    := tt ss_cold ss_hot ff_hot
+CORNER     ?= tt
+HD         := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+HD_LIB     := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE   := $(HD)/spice/sky130_fd_sc_hd.spice
+
+.PHONY: help netlists gates cosim logic logic-bench sim corners wake ota cmp pd power test ci-prep \
+        check-corner signoff clean
+
+help:
+	@echo "make netlists            leaf netlists from xschem into $(NETDIR)/"
+	@echo "make gates               the sequencer's gate netlist (Yosys write_spice) into $(BUILD)/gates/"
+	@echo "make logic               the sequencer's Icarus bench (prints failures = N)"
+	@echo "make sim CORNER=tt       the 256-sample ramp on the transistor converter; prints the codes"
+	@echo "make corners             the ramp at every corner: $(CORNERS)"
+	@echo "make wake CORNER=tt      power-down release to the first settled code"
+	@echo "make ota|cmp|pd|power CORNER=tt   one bench at one corner"
+	@echo "make test                the Python tests and the sequencer's bench"
+	@echo "make signoff             signoff run $(CONFIG) (every row, every corner: long)"
+
+# ---------------------------------------------------------------- netlists
+netlists: $(NETLISTS)
+
+# One xschem run a leaf; a private HOME folder for xschem's settings keeps parallel runs apart.
+$(NETDIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(NETDIR) $(BUILD)/xschem_home/.xschem
+	HOME=$(abspath $(BUILD)/xschem_home) xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl '$(XSCHEM_TCL)' -o $(abspath $(NETDIR)) $< > $(BUILD)/xschem_home/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(BUILD)/xschem_home/$*.log)"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- the sequencer
+gates: $(BUILD)/gates/laufold_seq.spice $(BUILD)/gates/hd_cells.spice
+
+$(BUILD)/gates/hd_stubs.v: scripts/stdcells.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/stdcells.py stubs $(HD_SPICE) $@
+
+$(BUILD)/gates/hd_cells.spice: $(BUILD)/gates/laufold_seq.spice scripts/stdcells.py
+	$(PYTHON) scripts/stdcells.py subset $(HD_SPICE) $< $@
+
+$(BUILD)/gates/laufold_seq.spice: rtl/laufold_seq.sv flow/synth_spice.tcl $(BUILD)/gates/hd_stubs.v
+	@mkdir -p $(@D)
+	TMPDIR=/tmp TERM=xterm LIB=$(HD_LIB) STUBS=$(BUILD)/gates/hd_stubs.v OUT=$@ \
+	  yosys -q -l $(BUILD)/gates/synth.log -c flow/synth_spice.tcl
+	@grep -q '^\.SUBCKT laufold_seq ' $@ || { echo "no .SUBCKT laufold_seq in $@"; exit 1; }
+
+cosim: $(BUILD)/logic/laufold_seq_cosim.vvp
+
+$(BUILD)/logic/laufold_seq_cosim.vvp: rtl/laufold_seq.sv benches/laufold_seq_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s laufold_seq_cosim -o $@ $^
+
+$(BUILD)/logic/tb_laufold_seq.vvp: rtl/laufold_seq.sv benches/logic/tb_laufold_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s tb_laufold_seq -o $@ $^
+
+# The Icarus bench: prints each failed check and `failures = N`; the command bench `logic` of signoff.
+logic-bench: $(BUILD)/logic/tb_laufold_seq.vvp
+	@vvp -n $< | grep -v '\$$finish called'
+
+logic: logic-bench
+
+# ---------------------------------------------------------------- converter benches
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
+
+ci-prep: netlists gates cosim
+
+sim: check-corner ci-prep
+	signoff sim $(CONFIG) ramp --corner $(CORNER)
+
+corners: ci-prep
+	@for c in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$c || exit 1; done
+
+wake ota cmp pd power: check-corner ci-prep
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---------------------------------------------------------------- tests and sign-off
+test: logic-bench
+	$(PYTHON) -m pytest -q tests
+
+signoff: ci-prep
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

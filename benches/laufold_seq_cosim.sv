@@ -1,0 +1,25 @@
+// Co-simulation wrapper of the sequencer for ngspice's d_cosim with Icarus: one input vector and one
+// output vector, most significant bit first in the deck's node lists.
+//   IN  = {S[6:1], BIAS_OK, PD, CLK}
+//   OUT = {D[5:0], VALID, EN, CLKG}
+
+`timescale 1ns / 1ps
+
+module laufold_seq_cosim (
+    input  logic [8:0] IN,
+    output logic [8:0] OUT
+);
+  logic [5:0] d;
+  logic valid, en, clkg;
+  laufold_seq u_seq (
+      .CLK    (IN[0]),
+      .PD     (IN[1]),
+      .BIAS_OK(IN[2]),
+      .S      (IN[8:3]),
+      .CLKG   (clkg),
+      .EN     (en),
+      .D      (d),
+      .VALID  (valid)
+  );
+  assign OUT = {d, valid, en, clkg};
+endmodule

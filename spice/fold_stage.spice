@@ -1,0 +1,26 @@
+* fold_stage: a later Laufold folding stage (stages 2-5). Its input is the previous stage's residue, held
+* while it is sampled, so the input switches are tgate_s and the comparator looks at the input directly.
+*
+* Ports: INP INN            stage input (previous residue, or the converter's input for stage 1)
+*        OUTP OUTN          residue to the next stage
+*        VCM VREFP VREFN    references
+*        PHS PHSB PHSE PHSEB  the stage's sample phase and its early copy (complements with B)
+*        PHA PHAB           the stage's amplify phase
+*        PRESET PRESETB     OTA preset while the converter is parked
+*        IBOTA IBCMP        bias currents of the OTA and the comparator
+*        Q QB               the stage's decision s_k = (x_k > 0), held until its next decision
+.subckt fold_stage INP INN OUTP OUTN VCM VREFP VREFN PHS PHSB PHSE PHSEB PHA PHAB
++ PRESET PRESETB IBOTA IBCMP Q QB VDD VSS
+
+* input switches: the residue is held while it is sampled, so small switches serve (R_on C <= 100 ns)
+XSIPS INP BSP PHS PHSB VDD VSS tgate_s
+XSIPF INP BFP PHS PHSB VDD VSS tgate_s
+XSINS INN BSN PHS PHSB VDD VSS tgate_s
+XSINF INN BFN PHS PHSB VDD VSS tgate_s
+
+XRES BSP BFP BSN BFN OUTP OUTN VCM VREFP VREFN PHSE PHSEB PHS PHSB PHA PHAB PRESET PRESETB IBOTA Q QB
++ VDD VSS fold_residue
+
+* comparator: s_k = (x_k > 0), decided as PHSE falls
+XCMP INP INN PHSEB Q QB IBCMP VDD VSS comparator
+.ends fold_stage

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Writes the measurement test cases in this folder (generated files; rerun this to remake them).
+
+Each case is a table in the form ngspice's `wrdata` writes for the ramp and wake benches: a header naming
+the columns, then one row a time point, every half microsecond. An ideal 6-bit converter stands in for the
+macro: sampling at CLK falling, code and VALID out 3 periods later at CLK falling.
+"""
+import math
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+T = 4e-6
+DT = T / 8
+VDD = 1.8
+HEADER = "time v(clk) v(pd) v(valid) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)"
+
+
+def ideal_code(x):
+    return min(63, max(0, int(math.floor((x + 0.5) * 64))))
+
+
+def run(x_of_t, n_periods, t_pd_fall=-1.0, t_first_valid=None, skip=None, swap=None, clk_inverted=False):
+    """Rows of an ideal converter. skip(code) -> code lets a case plant a converter fault."""
+    rows = []
+    code, valid = 0, 0
+    pipeline = []            # (t_out, code)
+    for i in range(int(n_periods * T / DT) + 1):
+        t = i * DT + DT / 2
+        phase = (t % T) / T
+        clk = 1 if phase < 0.5 else 0
+        pd = 1 if t < t_pd_fall else 0
+        # sampling instant at each falling edge (phase 0.5); output 3 T later at a falling edge
+        if i > 0 and ((t - DT) % T) / T < 0.5 <= phase:
+            ts = t - (phase - 0.5) * T
+            if not pd and (t_first_valid is None or ts + 3 * T >= t_first_valid):
+                c = ideal_code(x_of_t(ts))
+                if skip:
+                    c = skip(c)
+                pipeline.append((ts + 3 * T, c))
+            while pipeline and pipeline[0][0] <= t + 1e-12:
+                _, code = pipeline.pop(0)
+                valid = 1
+        if pd:
+            code, valid = 0, 0
+        if clk_inverted:
+            clk = 1 - clk
+        bits = [(code >> k) & 1 for k in range(5, -1, -1)]
+        rows.append([t, clk * VDD, pd * VDD, valid * VDD] + [b * VDD for b in bits])
+    return rows
+
+
+def write(name, rows, header=HEADER):
+    with open(os.path.join(HERE, name), "w") as f:
+        f.write(header + "\n")
+        for r in rows:
+            f.write(" ".join("%.9e" % v if isinstance(v, float) else str(v) for v in r) + "\n")
+
+
+def ramp_x(t0, n):
+    """A full-scale ramp from -0.52 V to +0.52 V over n periods starting at t0."""
+    def x(t):
+        u = (t - t0) / (n * T)
+        return -0.52 + 1.04 * min(1.0, max(0.0, u))
+    return x
+
+
+def main():
+    n = 256
+    t0 = 2 * T
+    # ideal ramp: every code, monotonic
+    write("ramp_ideal.txt", run(ramp_x(t0, n), n + 8))
+    # a converter that never gives code 40 (it gives 41) and gives 20 where 21 is due once: 1 missing, 2 falls
+    state = {"done": False}
+
+    def fault(c):
+        if c == 40:
+            return 41
+        if c == 22 and not state["done"]:
+            state["done"] = True
+            return 20
+        return c
+    write("ramp_faulty.txt", run(ramp_x(t0, n), n + 8, skip=fault))
+    # wake: PD falls at 1 us, first valid code (an ideal one) after the sequencer's count, a DC input
+    write("wake_step.txt", run(lambda t: 0.2, 10, t_pd_fall=1e-6))
+    # swapped edge: the same ramp with the clock inverted, so outputs change at CLK rising
+    write("swapped_edge.txt", run(ramp_x(t0, 16), 20, clk_inverted=True))
+    # PD edge after VALID: VALID high while PD is still high
+    rows = run(lambda t: 0.2, 10)
+    for r in rows:
+        if r[0] < 30e-6:
+            r[2] = VDD
+    write("pd_after_valid.txt", rows)
+    # garbled tables
+    good = run(ramp_x(t0, 8), 12)
+    write("truncated.txt", [r if i < len(good) - 1 else r[:5] for i, r in enumerate(good)])
+    bad = [list(r) for r in good]
+    bad[10][4] = "1.8V?"
+    write("nonnumeric.txt", bad)
+    bad = [list(r) for r in good]
+    bad[12][5] = float("nan")
+    write("nan.txt", bad)
+    bad = [list(r) for r in good]
+    bad[20][0], bad[21][0] = bad[21][0], bad[20][0]
+    write("time_back.txt", bad)
+    write("width5.txt", [r[:-1] for r in good], header=HEADER.rsplit(" ", 1)[0])
+    write("width7.txt", [r + [0.0] for r in good], header=HEADER.replace("v(d5)", "v(d6) v(d5)").replace(
+        "v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)", "v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)"))
+
+
+if __name__ == "__main__":
+    main()
