@@ -21,7 +21,7 @@ XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufol
 .control
 set num_threads=1
 save clk pd valid d5 d4 d3 d2 d1 d0
-tran 0.25u 1066u
+tran 0.25u 1066u uic
 linearize clk pd valid d5 d4 d3 d2 d1 d0
 set wr_vecnames
 set wr_singlescale

@@ -1,0 +1,4 @@
+# Laufold xschemrc: the kit's settings, then this folder for the project's leaf cells.
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set netlist_dir [pwd]
