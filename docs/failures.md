@@ -1,0 +1,26 @@
+# Design failures
+
+Each failure met while building Laufold, with its cause and fix (or what is still open).
+
+1. **xschem wrote no subcircuit parameters.** The first `tgate` was one schematic with W and L as parameters;
+   xschem, netlisting a schematic as the top subcircuit (`top_is_subckt`), writes no parameters on the
+   `.subckt` line, so the devices' `W=WN` had no value. Fix: fixed-size leaf cells, one a size class
+   (`tgate_in1`, `tgate_loop`, `tgate_s`); the Makefile refuses a netlist without its `.subckt` line.
+2. **Yosys `write_spice` and the cells' port order.** The kit's Verilog lists a cell's ports in another order
+   than its SPICE subcircuit, and `write_spice` connects by the module's order, so a gate netlist read with the
+   Liberty cells would have wired pins wrongly; it also wrote the top module flat, without `.SUBCKT`. Fix:
+   black boxes written from the kit's `.subckt` lines (`scripts/stdcells.py stubs`), supply pins connected on
+   every cell, and the top mark cleared before `write_spice` (`flow/synth_spice.tcl`).
+3. **Abc chose lpflow cells.** Technology mapping picked `lpflow_inputiso1p` and `lpflow_isobufsrc`, which the
+   flow's platform does not use. Fix: `-dont_use *lpflow*` in `dfflibmap` and `abc`.
+4. **The converter's operating point at ss_cold.** The first ramp runs started from an operating point; at
+   ss_cold it did not converge (latches and the parked clock generator), and ngspice stopped. Fix: every
+   converter bench starts from all nodes at 0 V (`uic`), as the wake bench must anyway (design review DR2).
+   Still open: with `uic` the 104 us development ramp at ss_cold stopped with "timestep too small" at the
+   initial time point (run in build/dev on 2026-12-22, with an ideal stand-in for the bias): not yet
+   understood.
+5. **Stages 2 to 5 do not fold yet.** A 16-sample development ramp at tt (2026-12-22, the transistor core with an
+   ideal stand-in for the bias) gave only codes 7 and 56: s1 follows the input, s2 to s6 stay fixed. Cause not
+   found yet (the residue path: OTA, bit driver or crossbar); the ramp rows stay pending.
+6. **Two runs of one bench collide.** `signoff sim` of one bench at two corners at once refused the second
+   ("another run is using ..."). Fix: `--out` a folder for each run.
