@@ -6,7 +6,8 @@ S {}
 E {}
 T {ota_fc: fully differential folded-cascode OTA with switched-capacitor CMFB, for the flip-around residue stage.
 NMOS input pair (input common mode VCM = 0.9 V), PMOS sources, PMOS and NMOS cascodes, NMOS sinks.
-INP up moves OUTP up. IBIAS: 0.5 uA sourced into a diode to VSS; all currents are ratios of it (2.5 uA in all with IBIAS).
+INP up moves OUTP up. IBIAS: 0.5 uA sourced into a diode to VSS; all currents are unit counts of it (1.75 uA without IBIAS,
+2.25 uA with it, ota bench at four corners).
 CMFB (two-phase): CC from each output to VCMC (the sinks' gate) always; CR refreshed between VCM and VBN in PHS and
 put across CC in PHA, so VCMC - VBN follows the output common mode minus VCM. PRESET (phases low): outputs to VCM,
 VCMC and the CR bottoms to VBN, the CR tops to VCM: every CMFB capacitor at its operating charge (design review DR2).
@@ -25,7 +26,7 @@ C {devices/ipin.sym} -800 -700 0 0 {name=p11 lab=PRESET}
 C {devices/ipin.sym} -800 -670 0 0 {name=p12 lab=PRESETB}
 C {devices/iopin.sym} -800 -640 0 0 {name=p13 lab=VDD}
 C {devices/iopin.sym} -800 -610 0 0 {name=p14 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -1200 0 0 {name=MB W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -400 -1200 0 0 {name=MB W=1 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -33,8 +34,8 @@ C {devices/lab_pin.sym} -380 -1230 0 0 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} -420 -1200 0 0 {name=l2 lab=IBIAS}
 C {devices/lab_pin.sym} -380 -1170 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} -380 -1200 0 0 {name=l4 lab=VSS}
-T {mirror input, 0.5 uA; L = 4 for ro and matching, 250 nA/um: moderate inversion, Vgs 0.66 V at ss_cold} -355 -1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -1200 0 0 {name=MT W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {mirror input, 0.5 uA: 4 units of W/L = 1/4 (125 nA each); every mirror ratio is a unit count (mult), never a width ratio, since narrow-width Vt shifts spoil W ratios} -355 -1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -1200 0 0 {name=MT W=1 L=4 nf=1 mult=6 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -42,7 +43,7 @@ C {devices/lab_pin.sym} 120 -1230 0 0 {name=l5 lab=TAIL}
 C {devices/lab_pin.sym} 80 -1200 0 0 {name=l6 lab=IBIAS}
 C {devices/lab_pin.sym} 120 -1170 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 120 -1200 0 0 {name=l8 lab=VSS}
-T {tail 1.0 uA (2 x MB); Vdsat 0.09 V fits under the 0.25 V left by the input pair at ss_cold} 145 -1245 0 0 0.15 0.15 {}
+T {tail 0.75 uA = 6 units; Vdsat about 0.1 V; 280 mV headroom at ss_cold (ota bench, hr_tail)} 145 -1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=M1 W=10 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -51,7 +52,7 @@ C {devices/lab_pin.sym} 620 -1230 0 0 {name=l9 lab=FN}
 C {devices/lab_pin.sym} 580 -1200 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 620 -1170 0 0 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 620 -1200 0 0 {name=l12 lab=VSS}
-T {input pair, 0.5 uA at 50 nA/um: weak inversion, gm/Id 25/V; 15 um2 for offset sigma 0.9 mV (A_VT 3.4 mV um)} 645 -1245 0 0 0.15 0.15 {}
+T {input pair, 0.375 uA at 37 nA/um: weak inversion, gm/Id near 25/V; 15 um2 for offset sigma 0.9 mV (A_VT 3.4 mV um)} 645 -1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -1200 0 0 {name=M2 W=10 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -61,7 +62,7 @@ C {devices/lab_pin.sym} 1080 -1200 0 0 {name=l14 lab=INN}
 C {devices/lab_pin.sym} 1120 -1170 0 0 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 1120 -1200 0 0 {name=l16 lab=VSS}
 T {input pair, as M1 (own instance for its own mismatch)} 1145 -1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -1200 0 0 {name=MBP W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -1200 0 0 {name=MBP W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -69,8 +70,8 @@ C {devices/lab_pin.sym} 1620 -1230 0 0 {name=l17 lab=VBP}
 C {devices/lab_pin.sym} 1580 -1200 0 0 {name=l18 lab=IBIAS}
 C {devices/lab_pin.sym} 1620 -1170 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1620 -1200 0 0 {name=l20 lab=VSS}
-T {0.25 uA that sets VBP, the gate of the PMOS sources} 1645 -1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -1200 0 0 {name=MPB W=1.25 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {0.25 uA = 2 units, sets VBP through the PMOS diode MPB} 1645 -1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1200 0 0 {name=MPB W=1 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,8 +79,8 @@ C {devices/lab_pin.sym} 2120 -1170 0 0 {name=l21 lab=VBP}
 C {devices/lab_pin.sym} 2080 -1200 0 0 {name=l22 lab=VBP}
 C {devices/lab_pin.sym} 2120 -1230 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 2120 -1200 0 0 {name=l24 lab=VDD}
-T {diode for the PMOS sources: 0.25 uA at 200 nA/um; W >= 1 um, where the narrow-width Vt shift no longer spoils the 1 : 3.2 ratio} 2145 -1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MPP W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {PMOS diode, 2 units of W/L = 1/4 at 0.25 uA; the PMOS sources are 5 of the same unit} 2145 -1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MPP W=1 L=4 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,8 +88,8 @@ C {devices/lab_pin.sym} -380 -970 0 0 {name=l25 lab=FP}
 C {devices/lab_pin.sym} -420 -1000 0 0 {name=l26 lab=VBP}
 C {devices/lab_pin.sym} -380 -1030 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} -380 -1000 0 0 {name=l28 lab=VDD}
-T {PMOS source 0.8 uA = 0.5 (input) + 0.3 (cascode branch); L = 4, strong inversion: small gm, high ro} -355 -1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -1000 0 0 {name=MPN W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {PMOS source 0.625 uA = 5/2 x MBP: 0.375 uA to the input device, 0.25 uA to the cascode branch; L = 4 for ro} -355 -1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -1000 0 0 {name=MPN W=1 L=4 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +98,7 @@ C {devices/lab_pin.sym} 80 -1000 0 0 {name=l30 lab=VBP}
 C {devices/lab_pin.sym} 120 -1030 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 120 -1000 0 0 {name=l32 lab=VDD}
 T {PMOS source, as MPP} 145 -1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -1000 0 0 {name=MPCP W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1000 0 0 {name=MPCP W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -105,8 +106,8 @@ C {devices/lab_pin.sym} 620 -970 0 0 {name=l33 lab=OUTP}
 C {devices/lab_pin.sym} 580 -1000 0 0 {name=l34 lab=VCP}
 C {devices/lab_pin.sym} 620 -1030 0 0 {name=l35 lab=FP}
 C {devices/lab_pin.sym} 620 -1000 0 0 {name=l36 lab=VDD}
-T {PMOS cascode 0.3 uA, weak inversion: gm/gds about 240 at L = 1, Vdsat 0.07 V} 645 -1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -1000 0 0 {name=MPCN W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {PMOS cascode 0.25 uA, lvt W/L = 2/0.5: low |Vt| lets VCP sit where both MPP and the cascode keep Vsd at +0.3 V swing} 645 -1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -1000 0 0 {name=MPCN W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -115,7 +116,7 @@ C {devices/lab_pin.sym} 1080 -1000 0 0 {name=l38 lab=VCP}
 C {devices/lab_pin.sym} 1120 -1030 0 0 {name=l39 lab=FN}
 C {devices/lab_pin.sym} 1120 -1000 0 0 {name=l40 lab=VDD}
 T {PMOS cascode, as MPCP} 1145 -1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -1000 0 0 {name=MNCP W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -1000 0 0 {name=MNCP W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,8 +124,8 @@ C {devices/lab_pin.sym} 1620 -1030 0 0 {name=l41 lab=OUTP}
 C {devices/lab_pin.sym} 1580 -1000 0 0 {name=l42 lab=VCN}
 C {devices/lab_pin.sym} 1620 -970 0 0 {name=l43 lab=SP}
 C {devices/lab_pin.sym} 1620 -1000 0 0 {name=l44 lab=VSS}
-T {NMOS cascode 0.3 uA, weak inversion: gm/gds about 90 at L = 1} 1645 -1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -1000 0 0 {name=MNCN W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {NMOS cascode 0.25 uA, lvt W/L = 2/0.5: low Vgs leaves the sink Vds at -0.3 V swing (189 mV or more, ota bench at four corners)} 1645 -1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -1000 0 0 {name=MNCN W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,7 +134,7 @@ C {devices/lab_pin.sym} 2080 -1000 0 0 {name=l46 lab=VCN}
 C {devices/lab_pin.sym} 2120 -970 0 0 {name=l47 lab=SN}
 C {devices/lab_pin.sym} 2120 -1000 0 0 {name=l48 lab=VSS}
 T {NMOS cascode, as MNCP} 2145 -1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -800 0 0 {name=MNSP W=1.2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -400 -800 0 0 {name=MNSP W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -141,8 +142,8 @@ C {devices/lab_pin.sym} -380 -830 0 0 {name=l49 lab=SP}
 C {devices/lab_pin.sym} -420 -800 0 0 {name=l50 lab=VCMC}
 C {devices/lab_pin.sym} -380 -770 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} -380 -800 0 0 {name=l52 lab=VSS}
-T {NMOS sink 0.3 uA (0.6 x MB at VCMC = VBN); its gate is the CMFB control} -355 -845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -800 0 0 {name=MNSN W=1.2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {NMOS sink 0.25 uA = 2 units at VCMC = VBN; its gate is the CMFB control} -355 -845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -800 0 0 {name=MNSN W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -151,7 +152,7 @@ C {devices/lab_pin.sym} 80 -800 0 0 {name=l54 lab=VCMC}
 C {devices/lab_pin.sym} 120 -770 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 120 -800 0 0 {name=l56 lab=VSS}
 T {NMOS sink, as MNSP} 145 -845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=MBC W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=MBC W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -159,8 +160,8 @@ C {devices/lab_pin.sym} 620 -830 0 0 {name=l57 lab=VCP}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l58 lab=IBIAS}
 C {devices/lab_pin.sym} 620 -770 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l60 lab=VSS}
-T {0.1 uA for the PMOS cascode bias} 645 -845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MPCB W=0.42 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {125 nA = 1 unit for the PMOS cascode bias} 645 -845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -800 0 0 {name=MPCB W=0.42 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -168,8 +169,8 @@ C {devices/lab_pin.sym} 1120 -770 0 0 {name=l61 lab=VCP}
 C {devices/lab_pin.sym} 1080 -800 0 0 {name=l62 lab=VCP}
 C {devices/lab_pin.sym} 1120 -830 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1120 -800 0 0 {name=l64 lab=VDD}
-T {PMOS cascode bias diode at high density: Vsg exceeds the cascode Vsg by the source Vsd, about 0.25 V} 1145 -845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=MPNB W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {PMOS cascode bias diode, lvt W/L = 0.42/4 at 125 nA: at +0.3 V swing MPP keeps 227 mV or more of Vsd, the cascode 137 mV or more (ota bench, four corners)} 1145 -845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=MPNB W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -177,7 +178,7 @@ C {devices/lab_pin.sym} 1620 -770 0 0 {name=l65 lab=VCN}
 C {devices/lab_pin.sym} 1580 -800 0 0 {name=l66 lab=VBP}
 C {devices/lab_pin.sym} 1620 -830 0 0 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 1620 -800 0 0 {name=l68 lab=VDD}
-T {0.09 uA for the NMOS cascode bias} 1645 -845 0 0 0.15 0.15 {}
+T {125 nA = 1 PMOS unit (VBP) for the NMOS cascode bias} 1645 -845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -800 0 0 {name=MNCB W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -186,7 +187,7 @@ C {devices/lab_pin.sym} 2120 -830 0 0 {name=l69 lab=VCN}
 C {devices/lab_pin.sym} 2080 -800 0 0 {name=l70 lab=VCN}
 C {devices/lab_pin.sym} 2120 -770 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 2120 -800 0 0 {name=l72 lab=VSS}
-T {NMOS cascode bias diode at high density: sink Vds about 0.25 V} 2145 -845 0 0 0.15 0.15 {}
+T {NMOS cascode bias diode W/L = 0.42/8 at 125 nA: Vgs above the lvt cascode's by the sink's Vds} 2145 -845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -600 0 0 {name=CCP W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -630 0 0 {name=l73 lab=VCMC}
 C {devices/lab_pin.sym} -400 -570 0 0 {name=l74 lab=OUTP}
