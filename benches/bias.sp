@@ -8,7 +8,7 @@
 .include ../build/netlist/bias_cgm.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-.param vdd=1.8 tvdd=1u pdon=1 tpd=10u tpu=30u
+.param tvdd=1u pdon=1 tpd=10u tpu=30u
 
 Vdd vdd 0 pwl(0 0 {tvdd} {vdd})
 * PD as logic: pdc is 0/1, PD = pdc x VDD

@@ -19,8 +19,17 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    Still open: with `uic` the 104 us development ramp at ss_cold stopped with "timestep too small" at the
    initial time point (run in build/dev on 2026-12-22, with an ideal stand-in for the bias): not yet
    understood.
-5. **Stages 2 to 5 do not fold yet.** A 16-sample development ramp at tt (2026-12-22, the transistor core with an
-   ideal stand-in for the bias) gave only codes 7 and 56: s1 follows the input, s2 to s6 stay fixed. Cause not
-   found yet (the residue path: OTA, bit driver or crossbar); the ramp rows stay pending.
+5. **Stages 2 to 5 did not fold: the OTA had no gain.** A 16-sample development ramp at tt (2026-12-22, the
+   transistor core with an ideal stand-in for the bias) gave only codes 7 and 56: s1 followed the input, s2 to s6
+   stayed fixed. A stage-1-and-2 deck with an ideal OTA gave exact residues, which put the fault in `ota_fc`;
+   `benches/ota.sp` then read -45.8 dB at tt. Cause, two faults in the first cut's bias: (a) the PMOS cascode
+   bias came from a regular-Vt diode at 0.56 V below VDD, so the folding nodes sat near VDD and the PMOS sources
+   were in triode; (b) mirror ratios were set by width (1.25 um against 4 um, 0.42 um against 2 um), and the
+   kit's narrow-width threshold shift (|Vt| of `pfet_01v8` near 1.0 V at W = 0.42 um, ss) spoilt them, so the
+   tail and the folded branches were starved. Fix: every mirror built of one unit device (W/L = 1/4) with the
+   ratio as a unit count; lvt cascodes (W/L = 2/0.5) and an lvt PMOS cascode-bias diode (0.42/4) sized so that
+   at +-0.3 V swing every device keeps at least 137 mV (bench figures `hr_*`). Result, `signoff sim ... ota` on
+   2026-12-22 at tt, ss_cold, ss_hot, ff_hot: DC gain 65.8 to 68.0 dB (59.0 dB at the swing, ss_hot), lowest phase
+   margin 83.9 deg (stage 5's light load), 1.75 uA without IBIAS.
 6. **Two runs of one bench collide.** `signoff sim` of one bench at two corners at once refused the second
    ("another run is using ..."). Fix: `--out` a folder for each run.
