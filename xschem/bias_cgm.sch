@@ -67,7 +67,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 -1000 0 0 {name=RS L=32 model=res_xh
 C {devices/lab_pin.sym} 1600 -1030 0 0 {name=l17 lab=RS}
 C {devices/lab_pin.sym} 1600 -970 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 1580 -1000 0 0 {name=l19 lab=VSS}
-T {xhigh_po 0.35 x 32 um, about 183 kohm: 0.25 uA a unit at tt, 0.215 to 0.29 uA over the four corners} 1645 -1045 0 0 0.15 0.15 {}
+T {xhigh_po 0.35 x 32 um, about 183 kohm: 0.25 uA a unit at tt, 0.18 to 0.35 uA over the four corners with the resistor corners (bias bench)} 1645 -1045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -1000 0 0 {name=MPDP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
