@@ -4,7 +4,8 @@
 * (resolution 62.5 uV); LAT rises at 50 ns and the decision is read at 390 ns. Time step at most
 * 0.1 ns around a decision: with 1 ns steps ngspice resolves a few-mV latch input wrongly.
 * Decision time: the offset found, then -1 mV overdrive for the first decision and +1 mV for the
-* second (input step at 2.5 us, LAT rising at 4.05 us), and the reverse; LAT 50 % to Q or QB 50 %.
+* second (input step at 0.5 us, 3.5 us before LAT rises at 4.05 us, so the slow low-current preamplifier
+* has settled), and the reverse; LAT 50 % to Q or QB 50 %. Every decision run at most 0.1 ns a step.
 .include ../build/netlist/comparator_s1.spice
 .include ../build/netlist/comparator.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -17,8 +18,8 @@ Vhalf half 0 {vdd/2}
 Vlat lat 0 pulse(0 {vdd} 50n 5n 5n 2u 4u)
 
 * stage-1 comparator: inputs through 50 kOhm onto 100 fF
-Vp1 sp1 0 pwl(0 {vcm+(d1-od)/2} 2.5u {vcm+(d1-od)/2} 2.51u {vcm+(d1+od)/2})
-Vn1 sn1 0 pwl(0 {vcm-(d1-od)/2} 2.5u {vcm-(d1-od)/2} 2.51u {vcm-(d1+od)/2})
+Vp1 sp1 0 pwl(0 {vcm+(d1-od)/2} 0.5u {vcm+(d1-od)/2} 0.51u {vcm+(d1+od)/2})
+Vn1 sn1 0 pwl(0 {vcm-(d1-od)/2} 0.5u {vcm-(d1-od)/2} 0.51u {vcm-(d1+od)/2})
 Rp1 sp1 inp1 50k
 Rn1 sn1 inn1 50k
 Cp1 inp1 0 100f
@@ -29,8 +30,8 @@ Cq1 q1 0 5f
 Cqb1 qb1 0 5f
 
 * later-stage comparator
-Vp2 sp2 0 pwl(0 {vcm+(d2-od)/2} 2.5u {vcm+(d2-od)/2} 2.51u {vcm+(d2+od)/2})
-Vn2 sn2 0 pwl(0 {vcm-(d2-od)/2} 2.5u {vcm-(d2-od)/2} 2.51u {vcm-(d2+od)/2})
+Vp2 sp2 0 pwl(0 {vcm+(d2-od)/2} 0.5u {vcm+(d2-od)/2} 0.51u {vcm+(d2+od)/2})
+Vn2 sn2 0 pwl(0 {vcm-(d2-od)/2} 0.5u {vcm-(d2-od)/2} 0.51u {vcm-(d2+od)/2})
 Rp2 sp2 inp2 50k
 Rn2 sn2 inn2 50k
 Cp2 inp2 0 100f
@@ -92,7 +93,7 @@ alterparam d1 = $o1
 alterparam d2 = $o2
 alterparam od = 1m
 reset
-tran 0.2n 4.6u 0 0.2n
+tran 0.1n 4.6u 0 0.1n
 meas tran tlat when v(lat)=v(half) rise=2
 meas tran tq1 when v(q1)=v(half) rise=1 td=4u
 meas tran tq2 when v(q2)=v(half) rise=1 td=4u
@@ -125,7 +126,7 @@ set kick2 = $&kick2
 * ---- decision time, Q falling (QB rising)
 alterparam od = -1m
 reset
-tran 0.2n 4.6u 0 0.2n
+tran 0.1n 4.6u 0 0.1n
 meas tran tlat when v(lat)=v(half) rise=2
 meas tran tqb1 when v(qb1)=v(half) rise=1 td=4u
 meas tran tqb2 when v(qb2)=v(half) rise=1 td=4u
@@ -150,7 +151,7 @@ echo "kick_later_mv = $kick2"
 alterparam ib = 0
 alterparam od = 0
 reset
-tran 0.2n 4.6u 0 0.2n
+tran 1n 4.6u 0 1n
 meas tran l1 avg i(vdd1) from=0.6u to=4.6u
 meas tran l2 avg i(vdd2) from=0.6u to=4.6u
 let lk = max(-l1, -l2)*1e9

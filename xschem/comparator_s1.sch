@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Stage-1 comparator: two-stage preamplifier, StrongARM latch, NAND SR output latch.
+T {Stage-1 comparator: two-stage preamplifier, StrongARM latch, inverters, NOR SR output latch.
 LAT = 0: preamp tracks, latch reset (OUTA = OUTB = VDD, SR holds). LAT rising: decision; LAT = 1: hold.
 Q = 1 when V(INP) > V(INN) at the LAT rising edge; Q, QB change only at a decision.
 IBIAS: 0.25 uA sourced in at tt into the diode MB; tails 2x and 1x, PMOS bleed reference 0.4x.
@@ -303,35 +303,35 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MSP1 W=0.84 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MSP1: NAND pull-up; 0.84 um drives the bit driver and sequencer inputs} 40 1990 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l125 lab=Q}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l126 lab=OUTA}
+T {MSP1: NOR pull-up (SBI), series top; 0.84 um drives the bit driver and sequencer inputs} 40 1990 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l125 lab=QP1}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l126 lab=SBI}
 C {devices/lab_pin.sym} 20 1970 0 0 {name=l127 lab=VDD}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l128 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=MSP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MSP2: NAND pull-up, feedback} 440 1990 0 0 0.2 0.2 {}
+T {MSP2: NOR pull-up, feedback, series} 440 1990 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 2030 0 0 {name=l129 lab=Q}
 C {devices/lab_pin.sym} 380 2000 0 0 {name=l130 lab=QB}
-C {devices/lab_pin.sym} 420 1970 0 0 {name=l131 lab=VDD}
+C {devices/lab_pin.sym} 420 1970 0 0 {name=l131 lab=QP1}
 C {devices/lab_pin.sym} 420 2000 0 0 {name=l132 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2000 0 0 {name=MSN1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MSN1: NAND pull-down, series} 840 1990 0 0 0.2 0.2 {}
+T {MSN1: NOR pull-down (SBI)} 840 1990 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 1970 0 0 {name=l133 lab=Q}
-C {devices/lab_pin.sym} 780 2000 0 0 {name=l134 lab=OUTA}
-C {devices/lab_pin.sym} 820 2030 0 0 {name=l135 lab=SA}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l134 lab=SBI}
+C {devices/lab_pin.sym} 820 2030 0 0 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 820 2000 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=MSN2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MSN2: NAND pull-down, series, feedback} 1240 1990 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 1970 0 0 {name=l137 lab=SA}
+T {MSN2: NOR pull-down, feedback} 1240 1990 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 1970 0 0 {name=l137 lab=Q}
 C {devices/lab_pin.sym} 1180 2000 0 0 {name=l138 lab=QB}
 C {devices/lab_pin.sym} 1220 2030 0 0 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 1220 2000 0 0 {name=l140 lab=VSS}
@@ -339,35 +339,71 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MSP3 W=0.84 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MSP3: NAND pull-up, mirror of XMSP1} 40 2390 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 2430 0 0 {name=l141 lab=QB}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l142 lab=OUTB}
+T {MSP3: NOR pull-up (SAI), mirror of MSP1} 40 2390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l141 lab=QP2}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l142 lab=SAI}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l143 lab=VDD}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l144 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=MSP4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MSP4: NAND pull-up, feedback} 440 2390 0 0 0.2 0.2 {}
+T {MSP4: NOR pull-up, feedback, series} 440 2390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 2430 0 0 {name=l145 lab=QB}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l146 lab=Q}
-C {devices/lab_pin.sym} 420 2370 0 0 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l147 lab=QP2}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l148 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MSN3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MSN3: NAND pull-down, series} 840 2390 0 0 0.2 0.2 {}
+T {MSN3: NOR pull-down (SAI)} 840 2390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 2370 0 0 {name=l149 lab=QB}
-C {devices/lab_pin.sym} 780 2400 0 0 {name=l150 lab=OUTB}
-C {devices/lab_pin.sym} 820 2430 0 0 {name=l151 lab=SB}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l150 lab=SAI}
+C {devices/lab_pin.sym} 820 2430 0 0 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l152 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MSN4 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MSN4: NAND pull-down, series, feedback} 1240 2390 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 2370 0 0 {name=l153 lab=SB}
+T {MSN4: NOR pull-down, feedback} 1240 2390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=l153 lab=QB}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l154 lab=Q}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 1220 2400 0 0 {name=l156 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MIAP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MIAP: OUTA buffer, minimum size: the same load on OUTA and OUTB whatever the latch holds} 40 2790 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l157 lab=SAI}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l158 lab=OUTA}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l159 lab=VDD}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l160 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2800 0 0 {name=MIAN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MIAN: OUTA buffer} 440 2790 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 2770 0 0 {name=l161 lab=SAI}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l162 lab=OUTA}
+C {devices/lab_pin.sym} 420 2830 0 0 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 420 2800 0 0 {name=l164 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2800 0 0 {name=MIBP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MIBP: OUTB buffer, as MIAP} 840 2790 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 2830 0 0 {name=l165 lab=SBI}
+C {devices/lab_pin.sym} 780 2800 0 0 {name=l166 lab=OUTB}
+C {devices/lab_pin.sym} 820 2770 0 0 {name=l167 lab=VDD}
+C {devices/lab_pin.sym} 820 2800 0 0 {name=l168 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MIBN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MIBN: OUTB buffer} 1240 2790 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 2770 0 0 {name=l169 lab=SBI}
+C {devices/lab_pin.sym} 1180 2800 0 0 {name=l170 lab=OUTB}
+C {devices/lab_pin.sym} 1220 2830 0 0 {name=l171 lab=VSS}
+C {devices/lab_pin.sym} 1220 2800 0 0 {name=l172 lab=VSS}

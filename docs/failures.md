@@ -33,3 +33,14 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    margin 83.9 deg (stage 5's light load), 1.75 uA without IBIAS.
 6. **Two runs of one bench collide.** `signoff sim` of one bench at two corners at once refused the second
    ("another run is using ..."). Fix: `--out` a folder for each run.
+7. **The comparators remembered their last decision.** `benches/cmp.sp` gave no value in 73 of 120 mismatch runs
+   (signoff run of 2026-12-22): after a decision at the found offset plus 1 mV, the next at the offset minus 1 mV
+   did not flip. Probing the later comparator of tt sample 8 showed the preamplifier right (-26 mV between its
+   outputs before the latch fired) and the StrongARM deciding the old way. Cause: the NAND SR latch loaded OUTA
+   and OUTB unequally, by what it held: the NMOS of the NAND whose other input was high had its channel on, the
+   other's source floated, so the latch node that had fallen last time saw less capacitance and fell first
+   again (hysteresis of tens of mV at the latch input). Fix: a minimum inverter on each of OUTA and OUTB, and a
+   NOR SR latch behind them, in `comparator` and `comparator_s1`; the bench also steps its input 3.5 us before
+   the second decision and runs every decision at 0.1 ns steps. tt samples 1 and 8 then gave offsets and
+   decision times (0.73 to 0.84 ns) with no missing measure (runs in build/dev, 2026-12-22).
+
