@@ -1,11 +1,11 @@
 * cmp: offset, decision time, current and leakage of comparator_s1 and comparator
 * Each input is driven through 50 kOhm onto 100 fF, as the stage's switch and capacitor drive it.
 * Offset: binary search on the differential input with alterparam + reset, 10 steps over +-32 mV
-* (resolution 62.5 uV); LAT rises at 50 ns and the decision is read at 390 ns. Time step at most
+* (resolution 62.5 uV); LAT rises at 50 ns and the decision is read at 190 ns. Time step at most
 * 0.1 ns around a decision: with 1 ns steps ngspice resolves a few-mV latch input wrongly.
 * Decision time: the offset found, then -1 mV overdrive for the first decision and +1 mV for the
-* second (input step at 0.5 us, 3.5 us before LAT rises at 4.05 us, so the slow low-current preamplifier
-* has settled), and the reverse; LAT 50 % to Q or QB 50 %. Every decision run at most 0.1 ns a step.
+* second (input step at 0.5 us, 1.55 us before LAT rises again at 2.05 us, about the tracking time of a
+* stage in the converter), and the reverse; LAT 50 % to Q or QB 50 %. Every decision run at most 0.1 ns a step.
 .include ../build/netlist/comparator_s1.spice
 .include ../build/netlist/comparator.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -15,7 +15,7 @@
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 Vhalf half 0 {vdd/2}
-Vlat lat 0 pulse(0 {vdd} 50n 5n 5n 2u 4u)
+Vlat lat 0 pulse(0 {vdd} 50n 5n 5n 1u 2u)
 
 * stage-1 comparator: inputs through 50 kOhm onto 100 fF
 Vp1 sp1 0 pwl(0 {vcm+(d1-od)/2} 0.5u {vcm+(d1-od)/2} 0.51u {vcm+(d1+od)/2})
@@ -59,11 +59,11 @@ while k < 10
   alterparam d2 = $m2
   alterparam od = 0
   reset
-  tran 0.1n 400n 0 0.1n
-  meas tran qa1 find v(q1) at=390n
-  meas tran qa2 find v(q2) at=390n
-  meas tran qbb1 find v(qb1) at=390n
-  meas tran qbb2 find v(qb2) at=390n
+  tran 0.1n 200n 0 0.1n
+  meas tran qa1 find v(q1) at=190n
+  meas tran qa2 find v(q2) at=190n
+  meas tran qbb1 find v(qb1) at=190n
+  meas tran qbb2 find v(qb2) at=190n
   if qa1 gt qbb1
     set hi1 = $m1
   else
@@ -93,25 +93,25 @@ alterparam d1 = $o1
 alterparam d2 = $o2
 alterparam od = 1m
 reset
-tran 0.1n 4.6u 0 0.1n
+tran 0.1n 2.6u 0 0.1n
 meas tran tlat when v(lat)=v(half) rise=2
-meas tran tq1 when v(q1)=v(half) rise=1 td=4u
-meas tran tq2 when v(q2)=v(half) rise=1 td=4u
-meas tran q1pre find v(q1) at=4u
-meas tran q2pre find v(q2) at=4u
+meas tran tq1 when v(q1)=v(half) rise=1 td=2u
+meas tran tq2 when v(q2)=v(half) rise=1 td=2u
+meas tran q1pre find v(q1) at=2u
+meas tran q2pre find v(q2) at=2u
 let tr1 = (tq1 - tlat)*1e9
 let tr2 = (tq2 - tlat)*1e9
-meas tran i1 avg i(vdd1) from=0.6u to=4.6u
-meas tran i2 avg i(vdd2) from=0.6u to=4.6u
+meas tran i1 avg i(vdd1) from=0.6u to=2.6u
+meas tran i2 avg i(vdd2) from=0.6u to=2.6u
 let iq1 = -i1*1e6
 let iq2 = -i2*1e6
 * kickback: largest differential disturbance at the inputs in the cycle of the second decision
 let kd1 = v(inp1) - v(inn1)
 let kd2 = v(inp2) - v(inn2)
-meas tran kmax1 max kd1 from=3.9u to=4.6u
-meas tran kmin1 min kd1 from=3.9u to=4.6u
-meas tran kmax2 max kd2 from=3.9u to=4.6u
-meas tran kmin2 min kd2 from=3.9u to=4.6u
+meas tran kmax1 max kd1 from=1.9u to=2.6u
+meas tran kmin1 min kd1 from=1.9u to=2.6u
+meas tran kmax2 max kd2 from=1.9u to=2.6u
+meas tran kmin2 min kd2 from=1.9u to=2.6u
 let kick1 = (kmax1 - kmin1)*1000
 let kick2 = (kmax2 - kmin2)*1000
 set tr1 = $&tr1
@@ -126,10 +126,10 @@ set kick2 = $&kick2
 * ---- decision time, Q falling (QB rising)
 alterparam od = -1m
 reset
-tran 0.1n 4.6u 0 0.1n
+tran 0.1n 2.6u 0 0.1n
 meas tran tlat when v(lat)=v(half) rise=2
-meas tran tqb1 when v(qb1)=v(half) rise=1 td=4u
-meas tran tqb2 when v(qb2)=v(half) rise=1 td=4u
+meas tran tqb1 when v(qb1)=v(half) rise=1 td=2u
+meas tran tqb2 when v(qb2)=v(half) rise=1 td=2u
 let tf1 = (tqb1 - tlat)*1e9
 let tf2 = (tqb2 - tlat)*1e9
 let tdec_s1 = max($tr1, tf1)
@@ -151,9 +151,9 @@ echo "kick_later_mv = $kick2"
 alterparam ib = 0
 alterparam od = 0
 reset
-tran 1n 4.6u 0 1n
-meas tran l1 avg i(vdd1) from=0.6u to=4.6u
-meas tran l2 avg i(vdd2) from=0.6u to=4.6u
+tran 1n 2.6u 0 1n
+meas tran l1 avg i(vdd1) from=0.6u to=2.6u
+meas tran l2 avg i(vdd2) from=0.6u to=2.6u
 let lk = max(-l1, -l2)*1e9
 echo "ileak_na = $&lk"
 .endc

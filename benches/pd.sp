@@ -7,7 +7,7 @@ Laufold pd: supply current powered down, the macro with the sequencer's gate net
 .include inc/references.inc
 .include inc/macro.inc
 
-VPD  PD 0 {vdd}
+VPD  PD 0 PWL(0 0 0.2u {vdd})
 VINP INP 0 0.9
 VINN INN 0 0.9
 XDUT INP INN VREFP VREFN VCM CLK PD D5 D4 D3 D2 D1 D0 VALID VDD VSS laufold

@@ -10,7 +10,7 @@ Laufold ramp: 256-sample full-scale ramp on the transistor converter, sequencer 
 .include inc/cosim.inc
 
 * PD released at 1 us: the converter wakes as it does in use
-VPD  PD 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
+VPD  PD 0 PWL(0 0 0.2u {vdd} 1u {vdd} 1.01u 0)
 * the ramp, x = V(INP) - V(INN): -0.52 V until 29.5 us, +0.52 V at 29.5 us + 256 x 4 us
 VINP INP 0 PWL(0 0.64 29.5u 0.64 1053.5u 1.16)
 VINN INN 0 PWL(0 1.16 29.5u 1.16 1053.5u 0.64)

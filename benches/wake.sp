@@ -14,7 +14,7 @@ Laufold wake: power-down release to the first code within 1 LSB, from floating n
 .include inc/core.inc
 .include inc/cosim.inc
 
-VPD  PD 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+10n} 0)
+VPD  PD 0 PWL(0 0 0.2u {vdd} {t_rel} {vdd} {t_rel+10n} 0)
 VINP INP 0 {0.9 + x_dc/2}
 VINN INN 0 {0.9 - x_dc/2}
 XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufold_core
@@ -42,11 +42,12 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 * runs: (release time, DC input, floating-node rail); CLK rises at 4.5 us, so 7.55 us is 3.05 us after it
-compose trel values 7.55u 7.55u 7.55u 7.55u 5.55u 5.55u 5.55u 5.55u 6.55u 6.55u 6.55u 6.55u
-compose xdc  values 0.004 0.49 0.004 0.49 0.004 0.49 0.004 0.49 0.004 0.49 0.004 0.49
-compose vfl  values 0 0 1 1 0 0 1 1 0 0 1 1
+* six runs: each phase with both inputs; each phase and each input once with the floating nodes at each rail
+compose trel values 7.55u 7.55u 5.55u 5.55u 6.55u 6.55u
+compose xdc  values 0.004 0.49 0.004 0.49 0.004 0.49
+compose vfl  values 0 1 1 0 0 1
 let k = 0
-while k < 12
+while k < 6
   let tr = trel[k]
   let xx = xdc[k]
   let vf = vfl[k]

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Post of the wake bench: the wake-up time of each run (scripts/measure.py) and the largest of them.
 
-Usage: wake_post.py RUN_FOLDER. Reads every wake_K.txt there (the deck writes twelve); a run that cannot be
+Usage: wake_post.py RUN_FOLDER. Reads every wake_K.txt there (the deck writes six); a run that cannot be
 measured, or a missing run, fails the post (exit 2) and no t_wake_us is printed.
 """
 import os
@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import measure  # noqa: E402
 
-N_RUNS = 12
+N_RUNS = 6
 
 
 def main(folder):

@@ -43,4 +43,12 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    NOR SR latch behind them, in `comparator` and `comparator_s1`; the bench also steps its input 3.5 us before
    the second decision and runs every decision at 0.1 ns steps. tt samples 1 and 8 then gave offsets and
    decision times (0.73 to 0.84 ns) with no missing measure (runs in build/dev, 2026-12-22).
+8. **The converter benches crawled from their first nanoseconds.** With the transistor OTA and bias in, a 16-sample
+   development ramp at tt ran 24 minutes without finishing, and a 5.2 us run stayed below 0.5 us after 2 minutes.
+   The same deck reached 3.6 us in 12 s with another stop time, and 9 us in 146 s with 1 ns steps: no node moved
+   far (no oscillation), and the crawl depended on the step sequence, not on the circuit's state. Cause: every bench
+   starts from all nodes at 0 V (uic) with VDD, VCM and the references stepping to their values at t = 0, a
+   violent and inconsistent start that sent the integrator, for some step sequences, onto a path of tiny steps.
+   Fix: the supply, references and PD rise from 0 V in 0.2 us (a power-up) in every converter bench
+   (`benches/inc/references.inc`); the same 9 us run then took 28.5 s of analysis.
 
