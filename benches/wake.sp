@@ -7,34 +7,37 @@ Laufold wake: power-down release to the first code within 1 LSB, from floating n
 * Each run writes wake_K.txt (D, VALID, PD, CLK); the post (benches/wake_post.py) takes from each the time
 * from PD falling to the first CLK rising edge that reads a valid code within 1 LSB of the settled code,
 * and prints the largest as t_wake_us (row wake_time).
+* The macro runs with the sequencer's gate netlist on the kit's cell transistors: d_cosim's Icarus cannot
+* start again after a reset, so a deck of several runs cannot co-simulate it. The supply ramps up in 0.2 us
+* (references.inc), so a node set at VDD starts above the rising supply and its junctions pull it down
+* towards VDD until the supply is up.
 
 .param t_rel=7.55u x_dc=0.004 vfloat=0
 * vfloat: 0 puts the floating nodes at 0 V, 1 at VDD
 .include inc/references.inc
-.include inc/core.inc
-.include inc/cosim.inc
+.include inc/macro.inc
 
-VPD  PD 0 PWL(0 0 0.2u {vdd} {t_rel} {vdd} {t_rel+10n} 0)
+VPD  PD 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+10n} 0)
 VINP INP 0 {0.9 + x_dc/2}
 VINN INN 0 {0.9 - x_dc/2}
-XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufold_core
+XDUT INP INN VREFP VREFN VCM CLK PD D5 D4 D3 D2 D1 D0 VALID VDD VSS laufold
 
 * floating nodes of the stages at a rail
-.ic v(xdut.r1p)={vfloat*vdd} v(xdut.r1n)={vfloat*vdd} v(xdut.r2p)={vfloat*vdd} v(xdut.r2n)={vfloat*vdd}
-.ic v(xdut.r3p)={vfloat*vdd} v(xdut.r3n)={vfloat*vdd} v(xdut.r4p)={vfloat*vdd} v(xdut.r4n)={vfloat*vdd}
-.ic v(xdut.r5p)={vfloat*vdd} v(xdut.r5n)={vfloat*vdd}
-.ic v(xdut.xs1.bsp)={vfloat*vdd} v(xdut.xs1.bfp)={vfloat*vdd} v(xdut.xs1.bsn)={vfloat*vdd} v(xdut.xs1.bfn)={vfloat*vdd}
-.ic v(xdut.xs2.bsp)={vfloat*vdd} v(xdut.xs2.bfp)={vfloat*vdd} v(xdut.xs2.bsn)={vfloat*vdd} v(xdut.xs2.bfn)={vfloat*vdd}
-.ic v(xdut.xs3.bsp)={vfloat*vdd} v(xdut.xs3.bfp)={vfloat*vdd} v(xdut.xs3.bsn)={vfloat*vdd} v(xdut.xs3.bfn)={vfloat*vdd}
-.ic v(xdut.xs4.bsp)={vfloat*vdd} v(xdut.xs4.bfp)={vfloat*vdd} v(xdut.xs4.bsn)={vfloat*vdd} v(xdut.xs4.bfn)={vfloat*vdd}
-.ic v(xdut.xs5.bsp)={vfloat*vdd} v(xdut.xs5.bfp)={vfloat*vdd} v(xdut.xs5.bsn)={vfloat*vdd} v(xdut.xs5.bfn)={vfloat*vdd}
-.ic v(xdut.xs1.xres.tp)={vfloat*vdd} v(xdut.xs1.xres.tn)={vfloat*vdd} v(xdut.xs2.xres.tp)={vfloat*vdd} v(xdut.xs2.xres.tn)={vfloat*vdd}
-.ic v(xdut.xs3.xres.tp)={vfloat*vdd} v(xdut.xs3.xres.tn)={vfloat*vdd} v(xdut.xs4.xres.tp)={vfloat*vdd} v(xdut.xs4.xres.tn)={vfloat*vdd}
-.ic v(xdut.xs5.xres.tp)={vfloat*vdd} v(xdut.xs5.xres.tn)={vfloat*vdd}
-.ic v(xdut.xs1.xres.outap)={vfloat*vdd} v(xdut.xs1.xres.outan)={vfloat*vdd} v(xdut.xs2.xres.outap)={vfloat*vdd}
-.ic v(xdut.xs2.xres.outan)={vfloat*vdd} v(xdut.xs3.xres.outap)={vfloat*vdd} v(xdut.xs3.xres.outan)={vfloat*vdd}
-.ic v(xdut.xs4.xres.outap)={vfloat*vdd} v(xdut.xs4.xres.outan)={vfloat*vdd} v(xdut.xs5.xres.outap)={vfloat*vdd}
-.ic v(xdut.xs5.xres.outan)={vfloat*vdd}
+.ic v(xdut.xcore.r1p)={vfloat*vdd} v(xdut.xcore.r1n)={vfloat*vdd} v(xdut.xcore.r2p)={vfloat*vdd} v(xdut.xcore.r2n)={vfloat*vdd}
+.ic v(xdut.xcore.r3p)={vfloat*vdd} v(xdut.xcore.r3n)={vfloat*vdd} v(xdut.xcore.r4p)={vfloat*vdd} v(xdut.xcore.r4n)={vfloat*vdd}
+.ic v(xdut.xcore.r5p)={vfloat*vdd} v(xdut.xcore.r5n)={vfloat*vdd}
+.ic v(xdut.xcore.xs1.bsp)={vfloat*vdd} v(xdut.xcore.xs1.bfp)={vfloat*vdd} v(xdut.xcore.xs1.bsn)={vfloat*vdd} v(xdut.xcore.xs1.bfn)={vfloat*vdd}
+.ic v(xdut.xcore.xs2.bsp)={vfloat*vdd} v(xdut.xcore.xs2.bfp)={vfloat*vdd} v(xdut.xcore.xs2.bsn)={vfloat*vdd} v(xdut.xcore.xs2.bfn)={vfloat*vdd}
+.ic v(xdut.xcore.xs3.bsp)={vfloat*vdd} v(xdut.xcore.xs3.bfp)={vfloat*vdd} v(xdut.xcore.xs3.bsn)={vfloat*vdd} v(xdut.xcore.xs3.bfn)={vfloat*vdd}
+.ic v(xdut.xcore.xs4.bsp)={vfloat*vdd} v(xdut.xcore.xs4.bfp)={vfloat*vdd} v(xdut.xcore.xs4.bsn)={vfloat*vdd} v(xdut.xcore.xs4.bfn)={vfloat*vdd}
+.ic v(xdut.xcore.xs5.bsp)={vfloat*vdd} v(xdut.xcore.xs5.bfp)={vfloat*vdd} v(xdut.xcore.xs5.bsn)={vfloat*vdd} v(xdut.xcore.xs5.bfn)={vfloat*vdd}
+.ic v(xdut.xcore.xs1.xres.tp)={vfloat*vdd} v(xdut.xcore.xs1.xres.tn)={vfloat*vdd} v(xdut.xcore.xs2.xres.tp)={vfloat*vdd} v(xdut.xcore.xs2.xres.tn)={vfloat*vdd}
+.ic v(xdut.xcore.xs3.xres.tp)={vfloat*vdd} v(xdut.xcore.xs3.xres.tn)={vfloat*vdd} v(xdut.xcore.xs4.xres.tp)={vfloat*vdd} v(xdut.xcore.xs4.xres.tn)={vfloat*vdd}
+.ic v(xdut.xcore.xs5.xres.tp)={vfloat*vdd} v(xdut.xcore.xs5.xres.tn)={vfloat*vdd}
+.ic v(xdut.xcore.xs1.xres.outap)={vfloat*vdd} v(xdut.xcore.xs1.xres.outan)={vfloat*vdd} v(xdut.xcore.xs2.xres.outap)={vfloat*vdd}
+.ic v(xdut.xcore.xs2.xres.outan)={vfloat*vdd} v(xdut.xcore.xs3.xres.outap)={vfloat*vdd} v(xdut.xcore.xs3.xres.outan)={vfloat*vdd}
+.ic v(xdut.xcore.xs4.xres.outap)={vfloat*vdd} v(xdut.xcore.xs4.xres.outan)={vfloat*vdd} v(xdut.xcore.xs5.xres.outap)={vfloat*vdd}
+.ic v(xdut.xcore.xs5.xres.outan)={vfloat*vdd}
 
 .option klu
 .control
@@ -58,7 +61,8 @@ while k < 6
   save clk pd valid d5 d4 d3 d2 d1 d0
   tran 0.25u 44u uic
   linearize clk pd valid d5 d4 d3 d2 d1 d0
-  wrdata wake_$&k.txt clk pd valid d5 d4 d3 d2 d1 d0
+  set kk = "$&k"
+  wrdata wake_{$kk}.txt clk pd valid d5 d4 d3 d2 d1 d0
   echo "wake run $&k: t_rel = $&tr x_dc = $&xx vfloat_at_vdd = $&vf"
   destroy all
   let k = k + 1

@@ -51,4 +51,11 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    violent and inconsistent start that sent the integrator, for some step sequences, onto a path of tiny steps.
    Fix: the supply, references and PD rise from 0 V in 0.2 us (a power-up) in every converter bench
    (`benches/inc/references.inc`); the same 9 us run then took 28.5 s of analysis.
+9. **The gate-level sequencer never raised VALID.** In the wake bench (the macro with the sequencer's gate netlist
+   on the kit's cell transistors, 2026-12-22, tt) codes came out but VALID stayed low. The three count
+   flip-flops, probed: count.0 toggled, count.1 and count.2 missed their updates, so the count never reached 4.
+   Cause: abc mapped the clock gate's AND to `and2_0`, the weakest cell, which drives 13 flip-flops and the clock
+   generator: its slow edge clocked the flip-flops at different times and the later ones saw their inputs
+   already changed (hold race). Fix: the synthesis script swaps the cell that drives CLKG to `and2_4`
+   (`flow/synth_spice.tcl`). The routed flow (not built) will need a clock tree for the same reason.
 
