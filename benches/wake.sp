@@ -7,6 +7,7 @@ Laufold wake: power-down release to the first code within 1 LSB, from floating n
 * Each run writes wake_K.txt (D, VALID, PD, CLK); the post (benches/wake_post.py) takes from each the time
 * from PD falling to the first CLK rising edge that reads a valid code within 1 LSB of the settled code,
 * and prints the largest as t_wake_us (row wake_time).
+* At most 10 ns a step: with 0.25 us steps the gate-level flip-flops took data on the wrong clock edge.
 * The macro runs with the sequencer's gate netlist on the kit's cell transistors: d_cosim's Icarus cannot
 * start again after a reset, so a deck of several runs cannot co-simulate it. The supply ramps up in 0.2 us
 * (references.inc), so a node set at VDD starts above the rising supply and its junctions pull it down
@@ -59,7 +60,7 @@ while k < 6
   alterparam vfloat = $&vf
   reset
   save clk pd valid d5 d4 d3 d2 d1 d0
-  tran 0.25u 44u uic
+  tran 0.25u 44u 0 10n uic
   linearize clk pd valid d5 d4 d3 d2 d1 d0
   set kk = "$&k"
   wrdata wake_{$kk}.txt clk pd valid d5 d4 d3 d2 d1 d0
