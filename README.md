@@ -7,9 +7,10 @@ comparator gives the last bit. A sequencer in SystemVerilog gates the stage cloc
 Gray to binary and holds VALID low until the bias and the OTAs have settled. Targets: under 70 uW converting,
 under 1 uA powered down, a valid code within 24 us of wake-up, one supply of 1.62 to 1.98 V, -20 to 85 C.
 
-**Status: first cut, not converting yet.** The leaf cells, stages, core, sequencer and every bench exist; the
-bias block is not built, and in the first development ramp stages 2 to 5 did not fold (docs/failures.md).
-Every unmet row is on `signoff/pending`.
+**Status: first cut, converting on transistors at tt.** Every block of the plan exists and works at a first cut;
+the 256-sample ramp on the transistor converter (sequencer co-simulated) gives all 64 codes, monotonic, at tt.
+The other corners of the ramp, the comparator offsets over their 30 samples, the wake-up on transistors, the model,
+the flow and the stage-1 layout are open: every unmet or unrun row is on `signoff/pending` with its reason.
 
 ```
  INP,INN ─▶ STAGE1 ─▶ STAGE2 ─▶ STAGE3 ─▶ STAGE4 ─▶ STAGE5 ─▶ CMP6
@@ -27,20 +28,25 @@ Each row of the specification with its limit, the figure at each corner run so f
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| ramp missing codes | 0 | not measured: bias_cgm not built; stages 2-5 stuck in a development ramp | - | pending |
-| ramp non-monotonic steps | 0 | not measured (as above) | - | pending |
+| ramp missing codes | 0 | tt: 0 (256 codes, ramp DNL 0.22 LSB, INL 0.23 LSB) | `signoff sim signoff/laufold.toml ramp --corner tt`, 2026-12-22, 41 min | met at tt; other corners not run: pending |
+| ramp non-monotonic steps | 0 | tt: 0 | as above | met at tt; pending |
 | DNL (model) | 0.5 LSB | model not built | - | pending |
 | SNDR (model) | >= 34 dB (36 stretch) | model not built | - | pending |
-| OTA DC gain | >= 55 dB | see `signoff run` report (benches/ota.sp) | CI of this commit | see pending |
-| OTA phase margin, lowest of the three loads | >= 60 deg | see `signoff run` report (benches/ota.sp) | CI of this commit | see pending |
-| comparator offset sigma, stage 1 | <= 4 mV | see `signoff run` report (benches/cmp.sp, 30 samples) | CI of this commit | see pending |
-| comparator offset sigma, later | <= 6 mV | as above | CI of this commit | see pending |
-| wake-up to 1 LSB | <= 24 us | transistors: not run (bias_cgm); sequencer alone: 22.95 us worst over 80 PD phases with BIAS_OK at 3 us | `make logic`, 2026-12-22 | pending |
-| powered-down current, ff_hot | <= 1000 nA (200 nA stretch at tt) | not run (bias_cgm) | - | pending |
-| active power, tt | <= 70 uW | not run (bias_cgm) | - | pending |
+| OTA DC gain, lowest of the loads | >= 55 dB | tt 67.5, ss_cold 66.2, ss_hot 65.8, ff_hot 68.0 dB (at +-0.3 V swing: 66.5, 63.0, 59.0, 67.5) | `signoff sim ... ota --corner C`, 2026-12-22 | met |
+| OTA phase margin, lowest of the loads (stage 5's) | >= 60 deg | tt 85.1, ss_cold 83.9, ss_hot 85.1, ff_hot 85.1 deg | as above | met |
+| comparator offset sigma, stage 1 | <= 4 mV | tt 2 samples: 2.03 mV; ss_cold 2 samples: 1.41 mV | `signoff sim ... cmp --samples 2`, 2026-12-22 | 30 samples not run: pending |
+| comparator offset sigma, later | <= 6 mV | tt 2 samples: 0.84 mV; ss_cold 2 samples: 1.46 mV | as above | pending |
+| wake-up to 1 LSB | <= 24 us | transistors: no figure (gate-level flip-flops, see pending); sequencer alone: 22.95 us worst over 80 PD phases with BIAS_OK at 3 us; bias alone: BIAS_OK 0.05 to 0.11 us, currents within 0.5 % in 1.8 to 2.4 us | `make logic`; `signoff sim ... bias --corner C`, 2026-12-22 | pending |
+| powered-down current | <= 1000 nA at ff_hot (200 nA stretch at tt) | ff_hot 186 nA; tt 14 nA | `signoff sim ... pd --corner ff_hot` and `--corner tt`, 2026-12-22 | met; stretch met |
+| active power, tt | <= 70 uW | 37.7 uW (21.0 uA), VALID high at the end | `signoff sim ... power --corner tt`, 2026-12-22 | met |
 | model residue gain, thresholds | 0.5 %, 0.25 LSB | model not built | - | pending |
 | sequencer bench failures | 0 | 0 | `make logic`, 2026-12-22 | met |
 | sequencer flow slack, DRC | >= 0 ns, 0 | flow not built | - | pending |
+
+Block figures with no row of their own (plan targets): `ota_fc` 1.75 uA without its 0.5 uA bias, loop unity gain
+1.1 to 1.4 MHz (stages 1 to 4) and 2.6 to 3.3 MHz (stage 5); `bias_cgm` 0.52 to 1.25 uA of its own, 0.36 to
+0.71 uA into each OTA over the corners with the resistor corners, power-down 0.06 to 3.8 nA, BIAS_OK low through a
+20 us supply ramp until the current is up (`signoff sim ... bias`, four corners, 2026-12-22).
 
 ## Set-up
 
