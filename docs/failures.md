@@ -18,7 +18,10 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    converter bench starts from all nodes at 0 V (`uic`), as the wake bench must anyway (design review DR2).
    Still open: with `uic` the 104 us development ramp at ss_cold stopped with "timestep too small" at the
    initial time point (run in build/dev on 2026-12-22, with an ideal stand-in for the bias): not yet
-   understood.
+   understood. With the transistor bias and the 0.2 us supply ramp, 8-cycle runs at ss_cold and ss_hot still stop
+   there, after "singular matrix: check node xdut.xs2.xres.outan" (stage 2's OTA output), in 12 s
+   (`signoff sim ... ramp8`, a development bench, 2026-12-22); tt and ff_hot run. A try with
+   `.option rshunt=1e12` did not finish within 5 minutes and was stopped: no conclusion yet.
 5. **Stages 2 to 5 did not fold: the OTA had no gain.** A 16-sample development ramp at tt (2026-12-22, the
    transistor core with an ideal stand-in for the bias) gave only codes 7 and 56: s1 followed the input, s2 to s6
    stayed fixed. A stage-1-and-2 deck with an ideal OTA gave exact residues, which put the fault in `ota_fc`;
