@@ -1,5 +1,5 @@
 Laufold pd: supply current powered down, the macro with the sequencer's gate netlist, CLK running
-* PD held high from the start; every node starts at 0 V (uic, not an operating point, where a latch
+* PD rises with the supply and stays high; every node starts at 0 V (uic, not an operating point, where a latch
 * could sit metastable); the current is the mean of the VDD source's current over the last 40 us of an
 * 80 us transient, after the start-up has settled, with CLK toggling (design review DR7).
 * Prints: idd_na (rows pd_current at ff_hot, pd_current_typical_stretch at tt).

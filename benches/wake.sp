@@ -7,7 +7,9 @@ Laufold wake: power-down release to the first code within 1 LSB, from floating n
 * Each run writes wake_K.txt (D, VALID, PD, CLK); the post (benches/wake_post.py) takes from each the time
 * from PD falling to the first CLK rising edge that reads a valid code within 1 LSB of the settled code,
 * and prints the largest as t_wake_us (row wake_time).
-* At most 10 ns a step: with 0.25 us steps the gate-level flip-flops took data on the wrong clock edge.
+* At most 10 ns a step. At 0.25 us and at 10 ns steps alike the gate-level flip-flops change D at the first
+* gated-clock rising edge (a 0.1 ns run of the sequencer alone does not), and the post refuses the run: open,
+* see signoff/pending.
 * The macro runs with the sequencer's gate netlist on the kit's cell transistors: d_cosim's Icarus cannot
 * start again after a reset, so a deck of several runs cannot co-simulate it. The supply ramps up in 0.2 us
 * (references.inc), so a node set at VDD starts above the rising supply and its junctions pull it down

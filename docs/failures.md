@@ -43,9 +43,11 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    and OUTB unequally, by what it held: the NMOS of the NAND whose other input was high had its channel on, the
    other's source floated, so the latch node that had fallen last time saw less capacitance and fell first
    again (hysteresis of tens of mV at the latch input). Fix: a minimum inverter on each of OUTA and OUTB, and a
-   NOR SR latch behind them, in `comparator` and `comparator_s1`; the bench also steps its input 3.5 us before
-   the second decision and runs every decision at 0.1 ns steps. tt samples 1 and 8 then gave offsets and
-   decision times (0.73 to 0.84 ns) with no missing measure (runs in build/dev, 2026-12-22).
+   NOR SR latch behind them, in `comparator` and `comparator_s1`; the bench also steps its input well before
+   the second decision and runs every decision at 0.1 ns steps. With a 3.5 us step, tt samples 1 and 8 then gave
+   offsets and decision times (0.73 to 0.84 ns) with no missing measure (runs in build/dev, 2026-12-22); the
+   committed bench steps 1.55 us before, and its 2-sample runs at tt and ss_cold (`signoff sim ... cmp
+   --samples 2`, 2026-12-22) gave every figure.
 8. **The converter benches crawled from their first nanoseconds.** With the transistor OTA and bias in, a 16-sample
    development ramp at tt ran 24 minutes without finishing, and a 5.2 us run stayed below 0.5 us after 2 minutes.
    The same deck reached 3.6 us in 12 s with another stop time, and 9 us in 146 s with 1 ns steps: no node moved
@@ -53,12 +55,14 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    starts from all nodes at 0 V (uic) with VDD, VCM and the references stepping to their values at t = 0, a
    violent and inconsistent start that sent the integrator, for some step sequences, onto a path of tiny steps.
    Fix: the supply, references and PD rise from 0 V in 0.2 us (a power-up) in every converter bench
-   (`benches/inc/references.inc`); the same 9 us run then took 28.5 s of analysis.
+   (`benches/inc/references.inc`); the same 9 us run then took 28.5 s of analysis (runs in build/dev, 2026-12-22).
 9. **The gate-level sequencer never raised VALID.** In the wake bench (the macro with the sequencer's gate netlist
    on the kit's cell transistors, 2026-12-22, tt) codes came out but VALID stayed low. The three count
    flip-flops, probed: count.0 toggled, count.1 and count.2 missed their updates, so the count never reached 4.
    Cause: abc mapped the clock gate's AND to `and2_0`, the weakest cell, which drives 13 flip-flops and the clock
    generator: its slow edge clocked the flip-flops at different times and the later ones saw their inputs
    already changed (hold race). Fix: the synthesis script swaps the cell that drives CLKG to `and2_4`
-   (`flow/synth_spice.tcl`). The routed flow (not built) will need a clock tree for the same reason.
+   (`flow/synth_spice.tcl`). The routed flow (not built) will need a clock tree for the same reason. Still open in
+   the wake runs: the gate-level flip-flops change D at the first gated-clock rising edge, even at 10 ns steps,
+   so the wake post refuses every run (signoff/pending, wake_time).
 
