@@ -7,7 +7,7 @@ comparator gives the last bit. A sequencer in SystemVerilog gates the stage cloc
 Gray to binary and holds VALID low until the bias and the OTAs have settled. Targets: under 70 uW converting,
 under 1 uA powered down, a valid code within 24 us of wake-up, one supply of 1.62 to 1.98 V, -20 to 85 C.
 
-**Status: first cut, converting on transistors at tt.** Every block of the plan exists and works at a first cut;
+**Status: first cut, converting on transistors at tt.** Every block of the plan exists at a first cut;
 the 256-sample ramp on the transistor converter (sequencer co-simulated) gives all 64 codes, monotonic, at tt.
 The other corners of the ramp, the comparator offsets over their 30 samples, the wake-up on transistors, the model,
 the flow and the stage-1 layout are open: every unmet or unrun row is on `signoff/pending` with its reason.
@@ -28,7 +28,7 @@ Each row of the specification with its limit, the figure at each corner run so f
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| ramp missing codes | 0 | tt: 0 (256 codes, ramp DNL 0.22 LSB, INL 0.23 LSB) | `signoff sim signoff/laufold.toml ramp --corner tt`, 2026-12-22, 41 min | met at tt; other corners not run: pending |
+| ramp missing codes | 0 | tt: 0 (256 codes, ramp DNL 0.22 LSB, INL 0.23 LSB) | `signoff sim signoff/laufold.toml ramp --corner tt`, 2026-12-22, 41 min | met at tt; ss_cold and ss_hot stop at the initial time point, ff_hot not run: pending |
 | ramp non-monotonic steps | 0 | tt: 0 | as above | met at tt; pending |
 | DNL (model) | 0.5 LSB | model not built | - | pending |
 | SNDR (model) | >= 34 dB (36 stretch) | model not built | - | pending |
