@@ -13,7 +13,7 @@ dfflibmap -liberty $lib -dont_use *lpflow*
 abc -liberty $lib -dont_use *lpflow*
 opt_clean -purge
 # The gated clock drives 13 flip-flops and the clock generator: the and2_0 that abc picks gave edges so slow
-# that the counter's flip-flops clocked at different times and missed counts (docs/failures.md, item 9).
+# that the counter's flip-flops clocked at different times and missed counts (Laufold design failures, item 9).
 chtype -set sky130_fd_sc_hd__and2_4 w:CLKG %x:+\[X\] t:sky130_fd_sc_hd__and2_* %i
 stat -liberty $lib
 

@@ -1,7 +1,7 @@
 * Bench references and supply for the converter benches (included by the decks; not part of the macro).
 * VCM = 0.9 V, VREFP/N = VCM +- 0.25 V (Vref = 0.5 V differential), VDD = {vdd} from the corner.
 * Supply and references rise from 0 V in 0.2 us, a power-up: every bench starts from all nodes at 0 V (uic), and
-* a step from 0 V to VDD at t = 0 sent ngspice onto a path of tiny steps (docs/failures.md, item 8).
+* a step from 0 V to VDD at t = 0 sent ngspice onto a path of tiny steps (Laufold design failures, item 8).
 VDD  VDD 0 PWL(0 0 0.2u {vdd})
 VSS  VSS 0 0
 VCM  VCM 0 PWL(0 0 0.2u 0.9)

@@ -66,5 +66,5 @@ bench; `make test` runs pytest and the sequencer's Icarus bench; `make signoff` 
 `xschem/` leaf cells (schematics and symbols), `spice/` the stages, core and top, `rtl/laufold_seq.sv` the
 sequencer, `benches/` one ngspice deck a bench (`benches/logic/` the sequencer's Icarus bench, `benches/inc/`
 the shared bench sources), `scripts/` measurement (`measure.py`) and helpers, `flow/` the sequencer's synthesis
-to a gate netlist, `signoff/` the configuration, the locked limits and the pending list, `docs/` the review
+to a gate netlist, `signoff/` the configuration, the locked limits and the pending list, `doc/` the review
 table and the design failures, `tests/` pytest with its cases.
