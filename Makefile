@@ -18,8 +18,8 @@ HD         := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 HD_LIB     := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE   := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: help netlists gates cosim logic logic-bench sim corners wake ota cmp pd power test ci-prep \
-        check-corner signoff clean
+.PHONY: help netlists gates cosim logic logic-bench sim corners mc wake sine poweron ota cmp bias noc pd \
+        power test ci-prep check-corner check-seed signoff clean
 
 help:
 	@echo "make netlists            leaf netlists from xschem into $(NETDIR)/"
@@ -27,8 +27,10 @@ help:
 	@echo "make logic               the sequencer's Icarus bench (prints failures = N)"
 	@echo "make sim CORNER=tt       the 256-sample ramp on the transistor converter; prints the codes"
 	@echo "make corners             the ramp at every corner: $(CORNERS)"
-	@echo "make wake CORNER=tt      power-down release to the first settled code"
-	@echo "make ota|cmp|pd|power CORNER=tt   one bench at one corner"
+	@echo "make mc SEED=1           the ramp at every corner with mismatch draw SEED (missing codes,"
+	@echo "                         non-monotonic steps, ramp DNL)"
+	@echo "make wake CORNER=tt      power-down release to the first settled code, its six cases"
+	@echo "make sine|poweron|ota|cmp|bias|noc|pd|power CORNER=tt   one bench at one corner"
 	@echo "make test                the Python tests and the sequencer's bench"
 	@echo "make signoff             signoff run $(CONFIG) (every row, every corner: long)"
 
@@ -55,7 +57,7 @@ $(BUILD)/gates/hd_cells.spice: $(BUILD)/gates/laufold_seq.spice scripts/stdcells
 $(BUILD)/gates/laufold_seq.spice: rtl/laufold_seq.sv flow/synth_spice.tcl $(BUILD)/gates/hd_stubs.v
 	@mkdir -p $(@D)
 	TMPDIR=/tmp TERM=xterm LIB=$(HD_LIB) STUBS=$(BUILD)/gates/hd_stubs.v OUT=$@ \
-	  yosys -q -l $(BUILD)/gates/synth.log -c flow/synth_spice.tcl
+	  OUTV=$(BUILD)/gates/laufold_seq_gates.v yosys -q -l $(BUILD)/gates/synth.log -c flow/synth_spice.tcl
 	@grep -q '^\.SUBCKT laufold_seq ' $@ || { echo "no .SUBCKT laufold_seq in $@"; exit 1; }
 
 cosim: $(BUILD)/logic/laufold_seq_cosim.vvp
@@ -68,9 +70,20 @@ $(BUILD)/logic/tb_laufold_seq.vvp: rtl/laufold_seq.sv benches/logic/tb_laufold_s
 	@mkdir -p $(@D)
 	iverilog -g2012 -s tb_laufold_seq -o $@ $^
 
-# The Icarus bench: prints each failed check and `failures = N`; the command bench `logic` of signoff.
-logic-bench: $(BUILD)/logic/tb_laufold_seq.vvp
-	@vvp -n $< | grep -v '\$$finish called'
+# The same bench on the gate netlist, with the kit's cell models (functional, unit delay).
+HD_V := $(HD)/verilog
+$(BUILD)/gates/laufold_seq_gates.v: $(BUILD)/gates/laufold_seq.spice
+
+$(BUILD)/logic/tb_laufold_seq_gates.vvp: $(BUILD)/gates/laufold_seq_gates.v benches/logic/tb_laufold_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tb_laufold_seq -o $@ \
+	  $(HD_V)/primitives.v $(HD_V)/sky130_fd_sc_hd.v $^ 2> $(BUILD)/logic/gates_iverilog.log \
+	  || { cat $(BUILD)/logic/gates_iverilog.log; exit 1; }
+
+# The Icarus bench on the RTL and on the gate netlist: prints each failed check of each, then
+# `failures = N` (the sum); the command bench `logic` of signoff.
+logic-bench: $(BUILD)/logic/tb_laufold_seq.vvp $(BUILD)/logic/tb_laufold_seq_gates.vvp
+	@$(PYTHON) scripts/logic_bench.py $^
 
 logic: logic-bench
 
@@ -85,10 +98,18 @@ sim: check-corner ci-prep
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
 
 corners: ci-prep
-	@for c in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$c || exit 1; done
+	@for c in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$c --out $(BUILD)/runs/ramp_$$c || exit 1; done
 
-wake ota cmp pd power: check-corner ci-prep
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+check-seed:
+	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED must be a whole number, as in make mc SEED=1"; exit 2;; esac
+
+# One mismatch draw (sample 1 of seed SEED) at each corner: the whole ramp.
+mc: check-seed ci-prep
+	@for c in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$c --samples 1 --seed $(SEED) \
+	  --out $(BUILD)/runs/mc$(SEED)_$$c || exit 1; done
+
+wake sine poweron ota cmp bias noc pd power: check-corner ci-prep
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/runs/$@_$(CORNER)
 
 # ---------------------------------------------------------------- tests and sign-off
 test: logic-bench

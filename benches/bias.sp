@@ -5,8 +5,6 @@
 *        settled figures at 29 us, power-down current averaged over 40-45 us (transient, not .op).
 * Run B: PD low throughout, VDD ramps from 0 in 20 us; BIAS_OK must stay low until the current is there:
 *        ok_early = 1 if BIAS_OK > VDD/2 (with VDD > 0.6 V) while I(IB_OTA1) < 50 % of its final value.
-.include ../build/netlist/bias_cgm.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param tvdd=1u pdon=1 tpd=10u tpu=30u
 

@@ -1,6 +1,4 @@
 * bitdrv: bit_driver logic over every input case, break before make while Q/QB switch, static current
-.include ../build/netlist/bit_driver.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 vdd vdd 0 {vdd}
 * Q/QB from an SR latch: NOR-style (both low 5 ns) at 200 ns, NAND-style (both high 5 ns) at 300 ns,

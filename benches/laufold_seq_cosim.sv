@@ -2,8 +2,13 @@
 // output vector, most significant bit first in the deck's node lists.
 //   IN  = {S[6:1], BIAS_OK, PD, CLK}
 //   OUT = {D[5:0], VALID, EN, CLKG}
+//
+// Time unit and precision 1 ns: the Icarus shim of d_cosim takes the simulation's precision as its tick and
+// reports an error when ngspice, rejecting an analog step after a digital event, backs up by more than one
+// tick (it cannot step back). With a 1 ps precision a 0.9 ns back-step voided a sine run at tt (Laufold
+// design failures); at 1 ns such back-steps are within a tick, and the sequencer's outputs move on a 1 ns grid.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module laufold_seq_cosim (
     input  logic [8:0] IN,

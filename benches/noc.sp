@@ -1,6 +1,4 @@
 * noc: non-overlapping clock generator, non-overlap, early lead, parking, static current and edges at the stage loads
-.include ../build/netlist/noc_clkgen.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 vdd vdd 0 {vdd}
 * CLKG: 250 kHz, 50 %, edges 2 ns; rises at 1 + 4k us, falls at 3 + 4k us, stopped low after 31 us.

@@ -4,12 +4,13 @@ Laufold pd: supply current powered down, the macro with the sequencer's gate net
 * 80 us transient, after the start-up has settled, with CLK toggling (design review DR7).
 * Prints: idd_na (rows pd_current at ff_hot, pd_current_typical_stretch at tt).
 
+.param t_up=0.2u
 .include inc/references.inc
 .include inc/macro.inc
 
 VPD  PD 0 PWL(0 0 0.2u {vdd})
-VINP INP 0 0.9
-VINN INN 0 0.9
+VINP INPS 0 0.9
+VINN INNS 0 0.9
 XDUT INP INN VREFP VREFN VCM CLK PD D5 D4 D3 D2 D1 D0 VALID VDD VSS laufold
 
 .option klu

@@ -5,12 +5,13 @@ Laufold power: supply power while converting, the macro with the sequencer's gat
 * The reference sources' power (charge drawn by the capacitors) is printed apart: they are bench inputs.
 * Prints: p_active_uw (row active_power at tt), p_ref_uw, idd_ua, valid_at_end.
 
+.param t_up=0.2u
 .include inc/references.inc
 .include inc/macro.inc
 
 VPD  PD 0 PWL(0 0 0.2u {vdd} 1u {vdd} 1.01u 0)
-VINP INP 0 SIN(0.9 0.245 9.765625k)
-VINN INN 0 SIN(0.9 -0.245 9.765625k)
+VINP INPS 0 SIN(0.9 0.245 9.765625k)
+VINN INNS 0 SIN(0.9 -0.245 9.765625k)
 XDUT INP INN VREFP VREFN VCM CLK PD D5 D4 D3 D2 D1 D0 VALID VDD VSS laufold
 
 .option klu

@@ -5,6 +5,7 @@ Laufold ramp: 256-sample full-scale ramp on the transistor converter, sequencer 
 * each CLK rising edge and counts the 256 codes whose sampling instants lie in the ramp.
 * Prints: missing_codes, nonmonotonic (rows ramp_missing_codes, ramp_nonmonotonic) and the codes.
 
+.param t_up=0.2u
 .include inc/references.inc
 .include inc/core.inc
 .include inc/cosim.inc
@@ -12,8 +13,8 @@ Laufold ramp: 256-sample full-scale ramp on the transistor converter, sequencer 
 * PD released at 1 us: the converter wakes as it does in use
 VPD  PD 0 PWL(0 0 0.2u {vdd} 1u {vdd} 1.01u 0)
 * the ramp, x = V(INP) - V(INN): -0.52 V until 29.5 us, +0.52 V at 29.5 us + 256 x 4 us
-VINP INP 0 PWL(0 0.64 29.5u 0.64 1053.5u 1.16)
-VINN INN 0 PWL(0 1.16 29.5u 1.16 1053.5u 0.64)
+VINP INPS 0 PWL(0 0.64 29.5u 0.64 1053.5u 1.16)
+VINN INNS 0 PWL(0 1.16 29.5u 1.16 1053.5u 0.64)
 
 XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufold_core
 

@@ -1,8 +1,4 @@
 * tgate: on-resistance over 0.6..1.2 V, stage-1 sampling time constant and off leakage of tgate_in1, tgate_loop, tgate_s
-.include ../build/netlist/tgate_in1.spice
-.include ../build/netlist/tgate_loop.spice
-.include ../build/netlist/tgate_s.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 vdd vdd 0 {vdd}
 von en 0 {vdd}

@@ -1,6 +1,6 @@
 # Synthesis of the sequencer to sky130_fd_sc_hd cells and its gate netlist as SPICE (Yosys write_spice),
 # for the power and power-down benches, where the sequencer runs on the kit's cell transistors.
-# Run: yosys -c flow/synth_spice.tcl   (from the project's root; LIB, STUBS and OUT from the environment)
+# Run: yosys -c flow/synth_spice.tcl   (from the project's root; LIB, STUBS, OUT and OUTV from the environment)
 yosys -import
 
 set lib   $::env(LIB)
@@ -16,6 +16,9 @@ opt_clean -purge
 # that the counter's flip-flops clocked at different times and missed counts (Laufold design failures, item 9).
 chtype -set sky130_fd_sc_hd__and2_4 w:CLKG %x:+\[X\] t:sky130_fd_sc_hd__and2_* %i
 stat -liberty $lib
+# The same gate netlist as Verilog, for the sequencer's own Icarus bench on the kit's cell models
+# (`make logic` runs the RTL and this netlist through one bench).
+write_verilog -noattr -noexpr $::env(OUTV)
 
 # The cells' modules, with their SPICE port order; then supply pins on the top and on every cell.
 read_verilog -lib $stubs

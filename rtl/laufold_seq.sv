@@ -21,7 +21,7 @@
 // D[5] = B1 ... D[0] = B6. VALID rises with the code of the first stage-1 sample taken after the release.
 // 21 flip-flops and one latch (the clock gate).
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module laufold_seq (
     input  logic       CLK,      // bench clock, 250 kHz

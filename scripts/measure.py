@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Laufold measurements from a converter run: codes, missing codes, monotonicity, DNL and INL, wake-up time.
+"""Laufold measurements from a converter run: codes, missing codes, monotonicity, DNL and INL, SNDR, wake-up
+time.
 
 A run is a table written by ngspice (`wrdata` with `set wr_vecnames` and `set wr_singlescale`): a header
 line naming the columns and one row a time point, with at least the columns
@@ -14,9 +15,11 @@ width). A refusal raises MeasureError and yields no figure.
 
 Usage:
     measure.py ramp RUN.txt [--t-first S --t-last S]   prints missing_codes, nonmonotonic, dnl_lsb, inl_lsb
+    measure.py sine RUN.txt --t-first S --n N --cycles M   prints sndr_db (and the codes with --codes)
     measure.py wake RUN.txt                            prints t_wake_us
 """
 import argparse
+import cmath
 import math
 import sys
 
@@ -195,6 +198,50 @@ def dnl_inl(codes):
     return dnl, inl
 
 
+def sine_codes(recs, t_first, n):
+    """The n codes whose sampling instants lie from t_first on, one a period, all with VALID high."""
+    codes = []
+    for tr, pd, valid, code in recs:
+        ts = tr - LATENCY
+        if ts < t_first - EDGE_GUARD:
+            continue
+        if len(codes) == n:
+            break
+        if pd or not valid:
+            raise MeasureError("no valid code for the sample taken at %.3f us" % (ts * 1e6))
+        if abs(ts - (t_first + len(codes) * T_CLK)) > EDGE_GUARD:
+            raise MeasureError("sample %d read at %.3f us, not one period after the last"
+                               % (len(codes), ts * 1e6))
+        codes.append(code)
+    if len(codes) != n:
+        raise MeasureError("%d codes in the sine record, expected %d" % (len(codes), n))
+    return codes
+
+
+def sndr_db(codes, cycles):
+    """SNDR (dB) of a coherent sine record: `cycles` whole input periods in the len(codes) samples, with
+    cycles and the record length coprime and cycles below half the length. The signal is the DFT's bins
+    +-cycles; noise and distortion are every other bin but DC."""
+    n = len(codes)
+    if n < 8:
+        raise MeasureError("a sine record needs at least 8 samples (got %d)" % n)
+    if not 0 < cycles < n / 2.0 or math.gcd(cycles, n) != 1:
+        raise MeasureError("%d cycles in %d samples is not a coherent record" % (cycles, n))
+    power = []
+    for k in range(n):
+        acc = 0j
+        for j, c in enumerate(codes):
+            acc += c * cmath.exp(-2j * math.pi * k * j / n)
+        power.append(abs(acc) ** 2)
+    signal = power[cycles] + power[n - cycles]
+    noise = sum(power) - power[0] - signal
+    if signal <= 0:
+        raise MeasureError("no signal in the sine record")
+    if noise <= 0:
+        raise MeasureError("no noise in the sine record: SNDR unbounded")
+    return 10.0 * math.log10(signal / noise)
+
+
 def wake_time(cols, lsb_tol=1):
     """Time from PD falling to the first CLK rising edge that reads a valid code within lsb_tol of the
     settled code (the last record's). Refuses a record whose VALID is high while PD is high, or one where
@@ -232,6 +279,12 @@ def main(argv=None):
     r.add_argument("--t-last", type=float, default=None, help="last sampling instant counted, s")
     r.add_argument("--expect", type=int, default=None, help="number of codes the ramp must give")
     r.add_argument("--codes", action="store_true", help="print the codes too")
+    s = sub.add_parser("sine")
+    s.add_argument("run")
+    s.add_argument("--t-first", type=float, required=True, help="first sampling instant counted, s")
+    s.add_argument("--n", type=int, required=True, help="number of samples in the record")
+    s.add_argument("--cycles", type=int, required=True, help="whole input periods in the record")
+    s.add_argument("--codes", action="store_true", help="print the codes too")
     w = sub.add_parser("wake")
     w.add_argument("run")
     a = ap.parse_args(argv)
@@ -249,6 +302,11 @@ def main(argv=None):
             print("nonmonotonic = %d" % nonmonotonic(codes))
             print("dnl_ramp_lsb = %.4f" % max(abs(d) for d in dnl))
             print("inl_ramp_lsb = %.4f" % max(abs(x) for x in inl))
+        elif a.what == "sine":
+            codes = sine_codes(records(cols), a.t_first, a.n)
+            if a.codes:
+                print("codes: " + " ".join(str(c) for c in codes))
+            print("sndr_db = %.3f" % sndr_db(codes, a.cycles))
         else:
             tw, settled = wake_time(cols)
             print("settled_code = %d" % settled)

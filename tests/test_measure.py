@@ -92,3 +92,71 @@ def test_cases_are_current(tmp_path):
         if name.endswith(".txt"):
             with open(os.path.join(CASES, name)) as a, open(tmp_path / name) as b:
                 assert a.read() == b.read(), name
+
+
+def test_dnl_sees_a_code_twice_as_wide():
+    """Design review RV8: a code of twice the average width reads DNL +1.0, and its two half-width
+    neighbours -0.5; a factor of 2 anywhere in the scale would break these."""
+    with open(case("ramp_wide_code.txt")) as f:
+        codes = [int(w) for w in f.read().split()]
+    dnl, inl = measure.dnl_inl(codes)
+    # dnl[k] is code k + 1 (the end codes are left out)
+    assert dnl[30 - 1] == pytest.approx(1.0, abs=0.02)
+    assert dnl[31 - 1] == pytest.approx(-0.5, abs=0.02)
+    assert dnl[32 - 1] == pytest.approx(-0.5, abs=0.02)
+    others = [d for k, d in enumerate(dnl) if k + 1 not in (30, 31, 32)]
+    assert max(abs(d) for d in others) < 0.02
+
+
+def _sndr_by_fit(codes, cycles):
+    """SNDR by a three-parameter least-squares sine fit at the known frequency (an independent way: for a
+    coherent record the cosine, sine and constant are orthogonal, so the fit is three sums)."""
+    import math
+    n = len(codes)
+    w = [2 * math.pi * cycles * j / n for j in range(n)]
+    a0 = sum(codes) / n
+    a = 2.0 / n * sum(c * math.cos(x) for c, x in zip(codes, w))
+    b = 2.0 / n * sum(c * math.sin(x) for c, x in zip(codes, w))
+    fit = [a0 + a * math.cos(x) + b * math.sin(x) for x in w]
+    noise = sum((c - f) ** 2 for c, f in zip(codes, fit)) / n
+    return 10 * math.log10((a * a + b * b) / 2 / noise)
+
+
+def _sine_record(name):
+    return measure.sine_codes(measure.records(measure.read_table(case(name))), 2e-6, 64)
+
+
+def test_sndr_of_an_ideal_quantiser():
+    codes = _sine_record("sine_ideal.txt")
+    sndr = measure.sndr_db(codes, 31)
+    # a 6-bit quantiser at -0.5 dBFS: 6.02 * 6 + 1.76 - 0.5 = 37.4 dB for white quantisation error
+    assert 36.0 < sndr < 38.5
+    assert sndr == pytest.approx(_sndr_by_fit(codes, 31), abs=1e-9)
+
+
+def test_sndr_of_a_record_with_one_code_error_of_known_size():
+    ideal = _sine_record("sine_ideal.txt")
+    codes = _sine_record("sine_one_error.txt")
+    diff = [b - a for a, b in zip(ideal, codes)]
+    assert diff[20] == 8 and sum(abs(d) for d in diff) == 8     # the planted error, nothing else
+    sndr = measure.sndr_db(codes, 31)
+    assert sndr == pytest.approx(_sndr_by_fit(codes, 31), abs=1e-9)
+    # one error of e = 8 LSB in n = 64 samples adds about e^2 (1 - 3/n) / n = 0.95 LSB^2 to the ideal
+    # record's error power (0.09 LSB^2): SNDR falls by about 10.5 dB
+    assert measure.sndr_db(ideal, 31) - sndr == pytest.approx(10.5, abs=1.0)
+
+
+@pytest.mark.parametrize("n, cycles", [(64, 32), (64, 30), (64, 0), (4, 1)])
+def test_sndr_refuses_an_incoherent_record(n, cycles):
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db([32] * n, cycles)
+
+
+def test_sine_command_prints_sndr(capsys):
+    args = ["sine", case("sine_ideal.txt"), "--t-first", "2e-6", "--n", "64", "--cycles", "31"]
+    assert measure.main(args) == 0
+    assert "sndr_db = " in capsys.readouterr().out
+    # a record one sample short of what the bench asks for gives no figure
+    args[-3] = "70"
+    assert measure.main(args) == 2
+    assert "sndr_db" not in capsys.readouterr().out

@@ -63,11 +63,11 @@ C {devices/lab_pin.sym} 1080 -1000 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 1120 -970 0 0 {name=l15 lab=RS}
 C {devices/lab_pin.sym} 1120 -1000 0 0 {name=l16 lab=VSS}
 T {K = 4 units over RS: the current that makes its Vgs deficit equal I RS} 1145 -1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 -1000 0 0 {name=RS L=32 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -1000 0 0 {name=RS L=235 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -1030 0 0 {name=l17 lab=RS}
 C {devices/lab_pin.sym} 1600 -970 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 1580 -1000 0 0 {name=l19 lab=VSS}
-T {xhigh_po 0.35 x 32 um, about 183 kohm: 0.25 uA a unit at tt, 0.18 to 0.35 uA over the four corners with the resistor corners (bias bench)} 1645 -1045 0 0 0.15 0.15 {}
+T {high_po 0.35 x 235 um, about 236 kohm (xhigh_po lost its temperature coefficient in ngspice: design review RV4): 0.25 uA a unit at tt, 0.20 to 0.33 uA over the four corners with the resistor corners (bias bench)} 1645 -1045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -1000 0 0 {name=MPDP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -158,11 +158,11 @@ C {devices/lab_pin.sym} 580 -600 0 0 {name=l57 lab=VBN}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l58 lab=RY}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l59 lab=VSS}
 T {replica of MN2 over RY = 1.5 RS: sinks less than a unit at the operating point, more below about 2/3 of it} 645 -645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -600 0 0 {name=RY L=48 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -600 0 0 {name=RY L=352 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -630 0 0 {name=l60 lab=RY}
 C {devices/lab_pin.sym} 1100 -570 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l62 lab=VSS}
-T {1.5 x RS (48 um): sets where BIAS_OK rises} 1145 -645 0 0 0.15 0.15 {}
+T {1.5 x RS (352 um): sets where BIAS_OK rises} 1145 -645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -600 0 0 {name=MYR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

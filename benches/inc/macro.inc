@@ -1,5 +1,4 @@
-* The whole macro with the sequencer as its gate netlist on the kit's cell transistors (`make gates`).
+* The whole macro with the sequencer as its gate netlist on the kit's cell transistors (`make gates`); signoff
+* supplies the gate netlist and its cells (signoff/laufold.toml, [spice] include).
 .include core.inc
-.include ../../build/gates/hd_cells.spice
-.include ../../build/gates/laufold_seq.spice
 .include ../../spice/laufold.spice

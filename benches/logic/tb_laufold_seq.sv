@@ -14,7 +14,7 @@
 //     BIAS_OK low for 6 us: VALID stays low until the first counted sample's code.
 //  4. power-down: VALID and D fall at once when PD rises, and the clock gate stops (CLKG stays low).
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module tb_laufold_seq;
   localparam real T_NS      = 4000.0;  // 250 kHz
@@ -76,19 +76,21 @@ module tb_laufold_seq;
     S[6] = r5 > 0.0;
   end
 
-  // ---- output checker: every code with VALID high is the ideal code of the sample 3 T earlier ----
+  // ---- output checker: read on CLK rising, as a user does, half a period after D and VALID change on
+  // CLK falling; every code with VALID high is the ideal code of the sample taken 3.5 T earlier. (Reading
+  // 1 ns after CLK falling, as a first version did, reads the old code of a gate netlist whose cells
+  // have delay.)
   integer checked = 0;
-  always @(negedge CLK) begin
-    #1;
-    if (VALID) begin : check_code
+  always @(posedge CLK) begin
+    if (VALID === 1'b1) begin : check_code
       integer k, found;
       found = -1;
       for (k = 0; k < sample_no; k = k + 1)
-        if ($realtime - t_sample[k] > 3.0 * T_NS - 10.0 && $realtime - t_sample[k] < 3.0 * T_NS + 10.0)
+        if ($realtime - t_sample[k] > 3.5 * T_NS - 10.0 && $realtime - t_sample[k] < 3.5 * T_NS + 10.0)
           found = k;
       if (found < 0) begin
         failures = failures + 1;
-        $display("FAIL at %t: VALID high with no sample taken 3 T earlier", $realtime);
+        $display("FAIL at %t: VALID high with no sample taken 3.5 T earlier", $realtime);
       end else if (D !== code_of[found][5:0]) begin
         failures = failures + 1;
         $display("FAIL at %t: D = %0d, expected %0d (sample %0d)", $realtime, D, code_of[found], found);

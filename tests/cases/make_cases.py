@@ -64,6 +64,26 @@ def ramp_x(t0, n):
     return x
 
 
+def sine_x(t_first, n, cycles, amp, phase):
+    """A sine of `cycles` periods in n sample periods, at `phase` (rad) at the sampling instant t_first."""
+    def x(t):
+        return amp * math.sin(2 * math.pi * cycles * (t - t_first) / (n * T) + phase)
+    return x
+
+
+def wide_code_ramp(n):
+    """Codes of a slow ramp (n samples from -0.5 V to +0.5 V) through a converter whose code 30 is two LSB
+    wide and codes 31 and 32 half an LSB each (transitions at 30, 32, 32.5 and 33 LSB): DNL +1.0, -0.5,
+    -0.5 at those codes, 0 elsewhere."""
+    edges = [float(k) for k in range(64)]          # edges[c]: lower transition of code c, in LSB
+    edges[31], edges[32] = 32.0, 32.5
+    codes = []
+    for i in range(n):
+        u = (i + 0.5) / n * 64.0                    # input in LSB above -0.5 V
+        codes.append(max(c for c in range(64) if edges[c] <= u))
+    return codes
+
+
 def main():
     n = 256
     t0 = 2 * T
@@ -105,6 +125,21 @@ def main():
     write("width5.txt", [r[:-1] for r in good], header=HEADER.rsplit(" ", 1)[0])
     write("width7.txt", [r + [0.0] for r in good], header=HEADER.replace("v(d5)", "v(d6) v(d5)").replace(
         "v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)", "v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)"))
+    # a code twice as wide (design review RV8): 4096 codes of a slow ramp, one a line
+    with open(os.path.join(HERE, "ramp_wide_code.txt"), "w") as f:
+        f.write("\n".join(str(c) for c in wide_code_ramp(4096)) + "\n")
+    # near-Nyquist sine, 31 periods in 64 samples at -0.5 dBFS, first counted sample at 2 us (the first CLK
+    # falling edge), phase 0.3 of the samples' spacing modulo half a period (as the sine bench)
+    amp = 0.5 * 10 ** (-0.5 / 20)
+    x = sine_x(2e-6, 64, 31, amp, 0.3 * math.pi / 32)
+    write("sine_ideal.txt", run(x, 64 + 5))
+    # the same with one code error of +8 LSB at the sample taken at 2 us + 20 T
+    hits = {"n": 0}
+
+    def one_error(c):
+        hits["n"] += 1
+        return c + 8 if hits["n"] == 21 else c
+    write("sine_one_error.txt", run(x, 64 + 5, skip=one_error))
 
 
 if __name__ == "__main__":

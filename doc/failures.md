@@ -66,3 +66,42 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    the wake runs: the gate-level flip-flops change D at the first gated-clock rising edge, even at 10 ns steps,
    so the wake post refuses every run (signoff/pending, wake_time).
 
+10. **Every converter bench stopped at time zero at ss; the non-overlap was a third of the plan's.** (Item 4's
+   open end; design review RV2.) The clock generator's starving NMOS, `nfet_01v8` at W = 0.42 um and L = 20 um,
+   falls in a model bin whose Pclm is negative at ss, which BSIM4's parameter check treats as fatal: the `noc`
+   bench stopped at its operating point at ss_cold and ss_hot (`signoff sim ... noc`, 2026-12-22). The same bench
+   at tt and ff_hot showed a non-overlap of only 18.9 and 17.3 ns, where the schematic's note claimed at least
+   50 ns. Fix: two 0.42/8 starving devices in series (L = 8 runs at ss, kit notes) and a 5 x 5 um MOS capacitor
+   (was 2.5 x 2.5) on the delay node: non-overlap 58 ns at ff_hot, 62 ns at tt, 83 ns at ss_cold, 99 ns at
+   ss_hot, early lead 11 to 16 ns, parking and every measure right at all four corners (`signoff sim
+   signoff/laufold.toml noc --corner C`, 2026-12-22). A 7 x 7 um capacitor gave 113 to 191 ns, more than needed.
+11. **The bias resistor had no temperature coefficient in simulation.** (Design review RV4.) `bias_cgm` set its
+   current with `res_xhigh_po`, whose temperature coefficient ngspice drops. Fix: `res_high_po_0p35`, L = 235 um
+   for RS (236 kohm, the value the xhigh_po 0.35 x 32 um had at tt: a plain ngspice operating point of both,
+   2026-12-22) and 352 um for the BIAS_OK replica's 1.5 RS. Bias bench: 0.40 to 0.65 uA into each OTA and 0.20 to
+   0.33 uA into each comparator, start-up to 0.5 % in 1.87 to 2.26 us, BIAS_OK 0.05 to 0.11 us after PD falls,
+   0.06 to 3.8 nA powered down, at tt, ss_cold, ss_hot and ff_hot (`signoff sim ... bias --corner C`, 2026-12-22).
+12. **The sequencer's bench failed the gate netlist on a timing artefact.** Run on the Yosys gate netlist with the
+   kit's cell models (functional, 1 ns unit delay), the bench reported 147 failures: every code one sample late.
+   Cause: the checker read D 1 ns after CLK falling, before a netlist whose cells have delay had changed it (the
+   RTL, with none, had). Fix: the checker reads D and VALID on CLK rising, as a user does, half a period after they
+   change; the RTL and the gate netlist then give 0 failures (`make logic`, 2026-12-22).
+13. **The gate-level sequencer in the first wake bench: D seen changing at the gated clock's rising edge.** (Item 9's
+   open end; design review RV3.) Not reproduced in isolation: the gate netlist passes the sequencer's own bench in
+   Icarus on the kit's cell models (item 12), and alone on the kit's transistors (a development deck in build/dev,
+   CLK and decisions from ideal sources, tt, 60 us) it changes D and VALID only at CLK falling. The wake bench now
+   co-simulates the RTL, one run for each wake case (signoff's `at`), so that no bench reads D from the gate
+   netlist; the power and power-down benches, which still run it, read no code. What made the first wake runs see
+   D move at CLKG rising was not found.
+14. **A co-simulated run voided by "time reversal in Icarus Shim VPI".** The first sine run at tt (2026-12-22) printed
+   "XSPICE time is behind vtime" and three "Error: time reversal" lines at 288.5 us: ngspice rejected an analog
+   step just after a CLK edge reached the sequencer and backed up 0.9 ns, behind the time to which Icarus had
+   already run; d_cosim cannot step a co-simulator back, and its Icarus shim reports an error for any back-step of
+   more than one tick, the simulation's precision (1 ps). Fix: the sequencer and its co-simulation wrapper run at
+   a 1 ns unit and precision, so a back-step within a nanosecond is within one tick; the sequencer's outputs then
+   move on a 1 ns grid, which moves the converter's phases by under 1 ns.
+15. **The power-on bench measured VALID against the wrong threshold.** Its first run (tt, 2026-12-22) printed
+   valid_early = 1: VALID seemed to rise 9.2 us after BIAS_OK. Cause: `{vdd/2}` inside `.control` is not the
+   corner's parameter, and the measure crossed another level; the waveform showed VALID rising at 30.5 us, 17.2 us
+   after BIAS_OK. Fix: the threshold is 60 % of the final supply, taken from the run's own VDD vector (the
+   bridges' logic-high level).
