@@ -1,4 +1,4 @@
-* ota: amplify-phase loop gain of ota_fc with the stage's transistor switches in the amplify state (DR6)
+* ota: amplify-phase loops of ota_fc, differential and common mode, with the stage's transistor switches in the amplify state (DR6, RV6)
 *
 * Four copies of one stage's amplify network, each with its own OTA and supply:
 *   per side: Cf = 100 fF (7 x 7 um MIM) from the top plate through a closed tgate_loop to the OTA output,
@@ -10,23 +10,46 @@
 *        10 fF, and stage 2's Cs and Cf (2 x 100 fF MIM) through its two input switches, top plates at VCM.
 *   s24: the same network and load (stages 2-4 keep C = 100 fF in this first cut), its own OTA.
 *   s5:  stage 5 drives only the crossbar, the wire (21 fF) and CMP6's input (10 fF): the lightest load.
-*   sw:  s5's network with the outputs held at VCM +- 0.3 V per side (the swing), for the gain there.
-* Loop probe: Tian's method, differential, at the OTA inputs (break between each top plate and its OTA input).
-*   run 1: voltage injection +-1 (P, N), run 2: current injection +-1. Tv = -vx/vy, Ti = -ix/iy,
+*   sw:  s5's network with the outputs held at VCM +- 0.3 V per side (the swing).
+* The OTA is in the amplify phase (PHA high, PHS and PRESET low): its CMFB sense capacitors CC and refresh
+* capacitors CR are both between the outputs and VCMC, CR through the closed PHA switches.
+*
+* Differential loop: Tian's method, differential, at the OTA inputs (break between each top plate and its OTA
+*   input). Run 1: voltage injection +-1 (P, N); run 2: current injection +-1. Tv = -vx/vy, Ti = -ix/iy,
 *   T = (Tv Ti - 1)/(Tv + Ti + 2); PM = 180 + phase(T) at |T| = 1.
+* Common-mode loop: Tian's method at ota_fc's loop probe VPRB, the 0 V source where the CMFB's control VCMC
+*   (node A, the CC/CR side, which returns the loop) reaches the sink gates (node B, which the loop leaves).
+*   VPRB is a high-impedance break (capacitors on one side, gates on the other), so both injections are used.
+*   Run 3: VPRB's AC voltage 1 (V(B) - V(A) = 1): Tv = -vA/vB = -vA/(vA + 1). Run 4: 1 A AC into A, VPRB at 0:
+*   the current into B is -i(VPRB), into A 1 + i(VPRB): Ti = -(1 + i)/i. T = (Tv Ti - 1)/(Tv + Ti + 2), the
+*   same combination as above (checked on a loop of known return ratio); PM = 180 + phase(T) at the first and
+*   the last fall of |T| through 1, the lower of the two.
 * DC: each top plate sits at VCM plus half the differential output, through 10 Gohm from an ideal source (a
-*   differential DC servo, nothing at the MHz crossing), so the OTA's input common mode is VCM, as after the
-*   top-plate reset; the probe's DC voltage then sets the output: 0 for s1..s5, +-0.3 V per side for sw. The CMFB charge is held at its operating value by an ideal hold
-*   (VCMC - VBN = output CM - VCM, what the SC CMFB converges to) through 1 Gohm, which a differential signal
-*   never excites.
+*   differential DC servo, nothing at the MHz crossings), so the OTA's input common mode is VCM, as after the
+*   top-plate reset; the differential probe's DC voltage then sets the output: 0 for s1..s5, +-0.3 V per side
+*   for sw. The CMFB charge is held at its operating value by an ideal hold (VCMC - VBN = output CM - VCM, what
+*   the SC CMFB converges to) through 1 Gohm on VCMC: with about 150 fF on VCMC (60 fF of CC and CR, 87 fF of
+*   sink gates) it acts below about 1 kHz, nearly three decades under the CM crossover, and a differential
+*   signal never excites it.
+* Transient cross-check of the CM loop: 0.3 fC into VCMC of each copy (0.1 uA for 3 ns at 50 ns), as a switch's
+*   charge injection would; the output CM then steps by about 5 mV, the closed-loop step T/(1 + T) of the CM
+*   loop. Overshoot os_cm_pct: the peak beyond the final value, over the step (the peak looked for up to 1.6 us
+*   after the kick; the final value at the peak's time, the hold's slow return (about 1.5 % of the step a us)
+*   taken out by a line through 1.7 and 2.4 us after the kick); os_cm_pm_pct is the overshoot that a
+*   two-pole loop of the measured margin would give (zeta = sin PM / (2 sqrt(cos PM)), 0 above 76.3 deg);
+*   tr_cm_ns is the 10-90 % rise, tr_cm_ugf_ns = 0.35/f_cm that of a one-pole loop crossing at f_cm. A step
+*   with no overshoot reads slightly negative, down to about -0.4 %: the hold's return during the last
+*   closed-loop time constant puts the minimum above the line; that is the check's resolution. While the
+*   bench was written, capacitance added on the sink drains lowered the CM margin to check the check: 71 deg
+*   gave 0.8 % (0.8 % predicted), 59 deg 12.0 % (9.5 %).
 * Figures: dc_gain_db_* (OTA differential gain vout/vin at 1 Hz), pm_deg_*, ugf_mhz_*; dc_gain_db and pm_deg are
-*   the lowest over s1, s24, s5; dc_gain_db_sw at +-0.3 V per side; iq_ua: supply current of one OTA with its
-*   0.5 uA IBIAS (the bench's ideal source from the same supply), iq_ota_ua without it; vocm_op_mv: output CM
-*   minus VCM at the operating point; the headroom of the devices that the swing squeezes, in mV.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlist/ota_fc.spice
-.include ../build/netlist/tgate_loop.spice
-.include ../build/netlist/tgate_s.spice
+*   the lowest over s1, s24, s5; dc_gain_db_sw at +-0.3 V per side; pm_cm_deg_*, ugf_cm_mhz_* (CM crossover)
+*   and t0_cm_db_* (CM loop gain at 1 kHz) for s1, s24, s5, sw; pm_cm_deg the lowest of the four;
+*   cg_vcmg_ff: the sink gates' load on the CMFB, from run 4 at 1 MHz (s1); from the
+*   transient, step_cm_mv_*, os_cm_pct_*, tr_cm_ns_*, beside os_cm_pm_pct_* and tr_cm_ugf_ns_*; iq_ua:
+*   supply current of one OTA with its 0.5 uA IBIAS (the bench's ideal source from the same supply), iq_ota_ua
+*   without it; vocm_op_mv: output CM minus VCM at the operating point; the headroom of the devices that the
+*   swing squeezes, in mV.
 
 * one stage's amplify network around one OTA; the load is wired outside
 .subckt ampnet OUTAP OUTAN VCM VREFP VREFN IB VDD VSS PZP PZN PYP PYN
@@ -95,6 +118,10 @@ VCM VCM 0 0.9
 VRP VREFP 0 1.15
 VRN VREFN 0 0.65
 
+* CM probe current sources: AC 1 in run 4; in the transient, the 0.3 fC kick of the cross-check (0 at the
+* operating point)
+.param tkick=50n ikick=0.1u
+
 * ---- s1 ----
 VDD1 VDD1 0 {vdd}
 IB1 VDD1 IB1 0.5u
@@ -103,6 +130,7 @@ VZ1P Y1P Z1P DC 0 AC 1
 VZ1N Y1N Z1N DC 0 AC 1 180
 IZ1P 0 Z1P DC 0 AC 0
 IZ1N 0 Z1N DC 0 AC 0 180
+ICM1 0 XN1.XOTA.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
 XX1 OA1P OA1N O1P O1N VDD1 0 xbar
 XL1 O1P O1N VCM VDD1 0 nextstage
 * ---- s24 ----
@@ -113,6 +141,7 @@ VZ2P Y2P Z2P DC 0 AC 1
 VZ2N Y2N Z2N DC 0 AC 1 180
 IZ2P 0 Z2P DC 0 AC 0
 IZ2N 0 Z2N DC 0 AC 0 180
+ICM2 0 XN2.XOTA.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
 XX2 OA2P OA2N O2P O2N VDD2 0 xbar
 XL2 O2P O2N VCM VDD2 0 nextstage
 * ---- s5 ----
@@ -123,6 +152,7 @@ VZ3P Y3P Z3P DC 0 AC 1
 VZ3N Y3N Z3N DC 0 AC 1 180
 IZ3P 0 Z3P DC 0 AC 0
 IZ3N 0 Z3N DC 0 AC 0 180
+ICM3 0 XN3.XOTA.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
 XX3 OA3P OA3N O3P O3N VDD3 0 xbar
 * ---- sw: s5 with OUTAP = VCM + 0.3 V, OUTAN = VCM - 0.3 V (top plate P = OUTAP, OTA INN = PYP = PZP - 0.3) ----
 VDD4 VDD4 0 {vdd}
@@ -132,6 +162,7 @@ VZ4P Y4P Z4P DC -0.3 AC 1
 VZ4N Y4N Z4N DC 0.3 AC 1 180
 IZ4P 0 Z4P DC 0 AC 0
 IZ4N 0 Z4N DC 0 AC 0 180
+ICM4 0 XN4.XOTA.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
 XX4 OA4P OA4N O4P O4N VDD4 0 xbar
 
 .control
@@ -151,9 +182,11 @@ let hr_ncas_mv = 1000*(v(oa4n) - v(xn4.xota.sn))
 let hr_tail_mv = 1000*v(xn1.xota.tail)
 print iq_ua iq_ota_ua vocm_op_mv vout_sw_p_mv vout_sw_n_mv
 print hr_src_mv hr_pcas_mv hr_sink_mv hr_ncas_mv hr_tail_mv
-* run 1: voltage injection
+
+* ---------------- differential loop
+* run 1 (ac1): voltage injection
 ac dec 20 1 1g
-* run 2: current injection
+* run 2 (ac2): current injection
 alter @vz1p[acmag]=0
 alter @vz1n[acmag]=0
 alter @vz2p[acmag]=0
@@ -171,6 +204,35 @@ alter @iz3n[acmag]=1
 alter @iz4p[acmag]=1
 alter @iz4n[acmag]=1
 ac dec 20 1 1g
+
+* ---------------- common-mode loop (differential probes back to shorts)
+alter @iz1p[acmag]=0
+alter @iz1n[acmag]=0
+alter @iz2p[acmag]=0
+alter @iz2n[acmag]=0
+alter @iz3p[acmag]=0
+alter @iz3n[acmag]=0
+alter @iz4p[acmag]=0
+alter @iz4n[acmag]=0
+* run 3 (ac3): voltage injection at VPRB
+alter @v.xn1.xota.vprb[acmag]=1
+alter @v.xn2.xota.vprb[acmag]=1
+alter @v.xn3.xota.vprb[acmag]=1
+alter @v.xn4.xota.vprb[acmag]=1
+ac dec 20 1 1g
+* run 4 (ac4): current injection into VCMC
+alter @v.xn1.xota.vprb[acmag]=0
+alter @v.xn2.xota.vprb[acmag]=0
+alter @v.xn3.xota.vprb[acmag]=0
+alter @v.xn4.xota.vprb[acmag]=0
+alter @icm1[acmag]=1
+alter @icm2[acmag]=1
+alter @icm3[acmag]=1
+alter @icm4[acmag]=1
+ac dec 20 1 1g
+
+* All four AC runs sweep alike, so the vectors computed from them share the last run's frequency scale.
+* differential loop gain
 let vx1 = ac1.v(z1p) - ac1.v(z1n)
 let vy1 = ac1.v(y1p) - ac1.v(y1n)
 let tv1 = -vx1/vy1
@@ -200,12 +262,66 @@ let tph3 = 180/pi*cph(t3)
 let adb3 = db((ac1.v(oa3p) - ac1.v(oa3n))/vy3)
 let vy4 = ac1.v(y4p) - ac1.v(y4n)
 let adb4 = db((ac1.v(oa4p) - ac1.v(oa4n))/vy4)
+
+* common-mode loop gain (A = VCMC, B = the sink gates)
+let va1 = ac3.v(xn1.xota.vcmc)
+let tvc1 = -va1/(va1 + 1)
+let ip1 = ac4.i(v.xn1.xota.vprb)
+let tic1 = -(1 + ip1)/ip1
+let tc1 = (tvc1*tic1 - 1)/(tvc1 + tic1 + 2)
+let tcmag1 = mag(tc1)
+let tcph1 = 180/pi*cph(tc1)
+let va2 = ac3.v(xn2.xota.vcmc)
+let tvc2 = -va2/(va2 + 1)
+let ip2 = ac4.i(v.xn2.xota.vprb)
+let tic2 = -(1 + ip2)/ip2
+let tc2 = (tvc2*tic2 - 1)/(tvc2 + tic2 + 2)
+let tcmag2 = mag(tc2)
+let tcph2 = 180/pi*cph(tc2)
+let va3 = ac3.v(xn3.xota.vcmc)
+let tvc3 = -va3/(va3 + 1)
+let ip3 = ac4.i(v.xn3.xota.vprb)
+let tic3 = -(1 + ip3)/ip3
+let tc3 = (tvc3*tic3 - 1)/(tvc3 + tic3 + 2)
+let tcmag3 = mag(tc3)
+let tcph3 = 180/pi*cph(tc3)
+let va4 = ac3.v(xn4.xota.vcmc)
+let tvc4 = -va4/(va4 + 1)
+let ip4 = ac4.i(v.xn4.xota.vprb)
+let tic4 = -(1 + ip4)/ip4
+let tc4 = (tvc4*tic4 - 1)/(tvc4 + tic4 + 2)
+let tcmag4 = mag(tc4)
+let tcph4 = 180/pi*cph(tc4)
+
+* every measure has its own name and runs once, so none can leave an old value; a failed one is an error,
+* which voids the run (no figure printed from it)
 meas ac ugf1 when tmag1=1 fall=1
 meas ac ph1 find tph1 when tmag1=1 fall=1
 meas ac ugf2 when tmag2=1 fall=1
 meas ac ph2 find tph2 when tmag2=1 fall=1
 meas ac ugf3 when tmag3=1 fall=1
 meas ac ph3 find tph3 when tmag3=1 fall=1
+meas ac ugfc1 when tcmag1=1 fall=1
+meas ac phc1 find tcph1 when tcmag1=1 fall=1
+meas ac phcl1 find tcph1 when tcmag1=1 fall=last
+meas ac ugfc2 when tcmag2=1 fall=1
+meas ac phc2 find tcph2 when tcmag2=1 fall=1
+meas ac phcl2 find tcph2 when tcmag2=1 fall=last
+meas ac ugfc3 when tcmag3=1 fall=1
+meas ac phc3 find tcph3 when tcmag3=1 fall=1
+meas ac phcl3 find tcph3 when tcmag3=1 fall=last
+meas ac ugfc4 when tcmag4=1 fall=1
+meas ac phc4 find tcph4 when tcmag4=1 fall=1
+meas ac phcl4 find tcph4 when tcmag4=1 fall=last
+meas ac tc0db1 find tcmag1 at=1k
+meas ac tc0db2 find tcmag2 at=1k
+meas ac tc0db3 find tcmag3 at=1k
+meas ac tc0db4 find tcmag4 at=1k
+meas ac tc0ph1 find tcph1 at=1k
+* the sink gates' load on the CMFB (run 4: current into B over its voltage, as a capacitance at 1 MHz)
+let cgb1 = imag(-ip1/ac4.v(xn1.xota.vcmc))/(2*pi*frequency)
+meas ac cgb1m find cgb1 at=1meg
+
 let pm_deg_s1 = 180 + ph1
 let pm_deg_s24 = 180 + ph2
 let pm_deg_s5 = 180 + ph3
@@ -231,9 +347,149 @@ end
 if dc_gain_db_s5 < dc_gain_db
   let dc_gain_db = dc_gain_db_s5
 end
+
+* CM margins: the lower of the first and the last crossing of each load
+let pm_cm_deg_s1 = 180 + phc1
+if phcl1 < phc1
+  let pm_cm_deg_s1 = 180 + phcl1
+end
+let pm_cm_deg_s24 = 180 + phc2
+if phcl2 < phc2
+  let pm_cm_deg_s24 = 180 + phcl2
+end
+let pm_cm_deg_s5 = 180 + phc3
+if phcl3 < phc3
+  let pm_cm_deg_s5 = 180 + phcl3
+end
+let pm_cm_deg_sw = 180 + phc4
+if phcl4 < phc4
+  let pm_cm_deg_sw = 180 + phcl4
+end
+let ugf_cm_mhz_s1 = ugfc1/1e6
+let ugf_cm_mhz_s24 = ugfc2/1e6
+let ugf_cm_mhz_s5 = ugfc3/1e6
+let ugf_cm_mhz_sw = ugfc4/1e6
+let t0_cm_db_s1 = db(tc0db1)
+let t0_cm_db_s24 = db(tc0db2)
+let t0_cm_db_s5 = db(tc0db3)
+let t0_cm_db_sw = db(tc0db4)
+* the CM loop is negative at low frequency: its phase there is near 0, not near 180
+let t0_cm_ph_s1 = tc0ph1
+let cg_vcmg_ff = cgb1m*1e15
+let pm_cm_deg = pm_cm_deg_s1
+if pm_cm_deg_s24 < pm_cm_deg
+  let pm_cm_deg = pm_cm_deg_s24
+end
+if pm_cm_deg_s5 < pm_cm_deg
+  let pm_cm_deg = pm_cm_deg_s5
+end
+if pm_cm_deg_sw < pm_cm_deg
+  let pm_cm_deg = pm_cm_deg_sw
+end
+
 print t0_db_s1
 print pm_deg_s1 pm_deg_s24 pm_deg_s5 pm_deg
 print ugf_mhz_s1 ugf_mhz_s24 ugf_mhz_s5
 print dc_gain_db_s1 dc_gain_db_s24 dc_gain_db_s5 dc_gain_db dc_gain_db_sw
+print t0_cm_db_s1 t0_cm_db_s24 t0_cm_db_s5 t0_cm_db_sw t0_cm_ph_s1 cg_vcmg_ff
+print ugf_cm_mhz_s1 ugf_cm_mhz_s24 ugf_cm_mhz_s5 ugf_cm_mhz_sw
+print pm_cm_deg_s1 pm_cm_deg_s24 pm_cm_deg_s5 pm_cm_deg_sw pm_cm_deg
+
+* what the margins and crossovers predict for the transient cross-check below
+let tr_cm_ugf_ns_s1 = 350/ugf_cm_mhz_s1
+let tr_cm_ugf_ns_s24 = 350/ugf_cm_mhz_s24
+let tr_cm_ugf_ns_s5 = 350/ugf_cm_mhz_s5
+let tr_cm_ugf_ns_sw = 350/ugf_cm_mhz_sw
+* overshoot of a two-pole loop with the measured margin (zeta >= 1, no overshoot, from 76.3 deg up)
+let os_cm_pm_pct_s1 = 0
+if pm_cm_deg_s1 < 76.3
+  let pmr = pm_cm_deg_s1*pi/180
+  let zeta = sin(pmr)/(2*sqrt(cos(pmr)))
+  let os_cm_pm_pct_s1 = 100*exp(-pi*zeta/sqrt(1 - zeta*zeta))
+end
+let os_cm_pm_pct_s24 = 0
+if pm_cm_deg_s24 < 76.3
+  let pmr = pm_cm_deg_s24*pi/180
+  let zeta = sin(pmr)/(2*sqrt(cos(pmr)))
+  let os_cm_pm_pct_s24 = 100*exp(-pi*zeta/sqrt(1 - zeta*zeta))
+end
+let os_cm_pm_pct_s5 = 0
+if pm_cm_deg_s5 < 76.3
+  let pmr = pm_cm_deg_s5*pi/180
+  let zeta = sin(pmr)/(2*sqrt(cos(pmr)))
+  let os_cm_pm_pct_s5 = 100*exp(-pi*zeta/sqrt(1 - zeta*zeta))
+end
+let os_cm_pm_pct_sw = 0
+if pm_cm_deg_sw < 76.3
+  let pmr = pm_cm_deg_sw*pi/180
+  let zeta = sin(pmr)/(2*sqrt(cos(pmr)))
+  let os_cm_pm_pct_sw = 100*exp(-pi*zeta/sqrt(1 - zeta*zeta))
+end
+print os_cm_pm_pct_s1 os_cm_pm_pct_s24 os_cm_pm_pct_s5 os_cm_pm_pct_sw
+print tr_cm_ugf_ns_s1 tr_cm_ugf_ns_s24 tr_cm_ugf_ns_s5 tr_cm_ugf_ns_sw
+
+* ---------------- transient cross-check of the CM loop: 0.3 fC into VCMC at tkick (see the header)
+tran 0.2n 2.5u 0 1n
+let cm1 = (v(oa1p) + v(oa1n))/2
+let cm2 = (v(oa2p) + v(oa2n))/2
+let cm3 = (v(oa3p) + v(oa3n))/2
+let cm4 = (v(oa4p) + v(oa4n))/2
+meas tran cmb1 find cm1 at=45n
+meas tran cmb2 find cm2 at=45n
+meas tran cmb3 find cm3 at=45n
+meas tran cmb4 find cm4 at=45n
+meas tran cmp1 min cm1 from=50n to=1.65u
+meas tran cmp2 min cm2 from=50n to=1.65u
+meas tran cmp3 min cm3 from=50n to=1.65u
+meas tran cmp4 min cm4 from=50n to=1.65u
+meas tran tpk1 min_at cm1 from=50n to=1.65u
+meas tran tpk2 min_at cm2 from=50n to=1.65u
+meas tran tpk3 min_at cm3 from=50n to=1.65u
+meas tran tpk4 min_at cm4 from=50n to=1.65u
+meas tran cmf1 find cm1 at=1.75u
+meas tran cmf2 find cm2 at=1.75u
+meas tran cmf3 find cm3 at=1.75u
+meas tran cmf4 find cm4 at=1.75u
+meas tran cmg1 find cm1 at=2.45u
+meas tran cmg2 find cm2 at=2.45u
+meas tran cmg3 find cm3 at=2.45u
+meas tran cmg4 find cm4 at=2.45u
+* final value at the peak's time: the hold's slow return taken out by linear extrapolation
+let cmfin1 = cmf1 - (cmg1 - cmf1)*(1.75u - tpk1)/0.7u
+let cmfin2 = cmf2 - (cmg2 - cmf2)*(1.75u - tpk2)/0.7u
+let cmfin3 = cmf3 - (cmg3 - cmf3)*(1.75u - tpk3)/0.7u
+let cmfin4 = cmf4 - (cmg4 - cmf4)*(1.75u - tpk4)/0.7u
+let step_cm_mv_s1 = 1000*(cmb1 - cmfin1)
+let step_cm_mv_s24 = 1000*(cmb2 - cmfin2)
+let step_cm_mv_s5 = 1000*(cmb3 - cmfin3)
+let step_cm_mv_sw = 1000*(cmb4 - cmfin4)
+let os_cm_pct_s1 = 100*(cmfin1 - cmp1)/(cmb1 - cmfin1)
+let os_cm_pct_s24 = 100*(cmfin2 - cmp2)/(cmb2 - cmfin2)
+let os_cm_pct_s5 = 100*(cmfin3 - cmp3)/(cmb3 - cmfin3)
+let os_cm_pct_sw = 100*(cmfin4 - cmp4)/(cmb4 - cmfin4)
+* 10-90 % rise of the output CM step
+let l10a = cmb1 - 0.1*(cmb1 - cmfin1)
+let l90a = cmb1 - 0.9*(cmb1 - cmfin1)
+let l10b = cmb2 - 0.1*(cmb2 - cmfin2)
+let l90b = cmb2 - 0.9*(cmb2 - cmfin2)
+let l10c = cmb3 - 0.1*(cmb3 - cmfin3)
+let l90c = cmb3 - 0.9*(cmb3 - cmfin3)
+let l10d = cmb4 - 0.1*(cmb4 - cmfin4)
+let l90d = cmb4 - 0.9*(cmb4 - cmfin4)
+meas tran t10a when cm1=$&l10a fall=1
+meas tran t90a when cm1=$&l90a fall=1
+meas tran t10b when cm2=$&l10b fall=1
+meas tran t90b when cm2=$&l90b fall=1
+meas tran t10c when cm3=$&l10c fall=1
+meas tran t90c when cm3=$&l90c fall=1
+meas tran t10d when cm4=$&l10d fall=1
+meas tran t90d when cm4=$&l90d fall=1
+let tr_cm_ns_s1 = (t90a - t10a)*1e9
+let tr_cm_ns_s24 = (t90b - t10b)*1e9
+let tr_cm_ns_s5 = (t90c - t10c)*1e9
+let tr_cm_ns_sw = (t90d - t10d)*1e9
+print step_cm_mv_s1 step_cm_mv_s24 step_cm_mv_s5 step_cm_mv_sw
+print os_cm_pct_s1 os_cm_pct_s24 os_cm_pct_s5 os_cm_pct_sw
+print tr_cm_ns_s1 tr_cm_ns_s24 tr_cm_ns_s5 tr_cm_ns_sw
 .endc
 .end

@@ -8,8 +8,8 @@ T {ota_fc: fully differential folded-cascode OTA with switched-capacitor CMFB, f
 NMOS input pair (input common mode VCM = 0.9 V), PMOS sources, PMOS and NMOS cascodes, NMOS sinks.
 INP up moves OUTP up. IBIAS: 0.5 uA sourced into a diode to VSS; all currents are unit counts of it (1.75 uA without IBIAS,
 2.25 uA with it, ota bench at four corners).
-CMFB (two-phase): CC from each output to VCMC (the sinks' gate) always; CR refreshed between VCM and VBN in PHS and
-put across CC in PHA, so VCMC - VBN follows the output common mode minus VCM. PRESET (phases low): outputs to VCM,
+CMFB (two-phase): CC from each output to VCMC always, and VCMC on to the sinks' gates VCMG through the 0 V loop probe VPRB;
+CR refreshed between VCM and VBN in PHS and put across CC in PHA, so VCMC - VBN follows the output common mode minus VCM. PRESET (phases low): outputs to VCM,
 VCMC and the CR bottoms to VBN, the CR tops to VCM: every CMFB capacitor at its operating charge (design review DR2).
 IBIAS = 0: every current source is off, no static path.} -800 -1400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -800 -1000 0 0 {name=p1 lab=INP}
@@ -139,16 +139,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -380 -830 0 0 {name=l49 lab=SP}
-C {devices/lab_pin.sym} -420 -800 0 0 {name=l50 lab=VCMC}
 C {devices/lab_pin.sym} -380 -770 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} -380 -800 0 0 {name=l52 lab=VSS}
-T {NMOS sink 0.25 uA = 2 units at VCMC = VBN; its gate is the CMFB control} -355 -845 0 0 0.15 0.15 {}
+T {NMOS sink 0.25 uA = 2 units at VCMG = VCMC = VBN; its gate is the CMFB control, through the probe VPRB; the two sinks put 84 to 88 fF on VCMG (ota bench, cg_vcmg_ff, four corners)} -355 -845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -800 0 0 {name=MNSN W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 120 -830 0 0 {name=l53 lab=SN}
-C {devices/lab_pin.sym} 80 -800 0 0 {name=l54 lab=VCMC}
 C {devices/lab_pin.sym} 120 -770 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 120 -800 0 0 {name=l56 lab=VSS}
 T {NMOS sink, as MNSP} 145 -845 0 0 0.15 0.15 {}
@@ -191,7 +189,8 @@ T {NMOS cascode bias diode W/L = 0.42/8 at 125 nA: Vgs above the lvt cascode's b
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -600 0 0 {name=CCP W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -630 0 0 {name=l73 lab=VCMC}
 C {devices/lab_pin.sym} -400 -570 0 0 {name=l74 lab=OUTP}
-T {CMFB sense 21 fF, about 4 x the sink gates on VCMC; bottom plate (met3) on the low-impedance output} -355 -645 0 0 0.15 0.15 {}
+T {CMFB sense 21 fF; with CR beside it in PHA, 61 fF from the outputs against the sinks' 84 to 88 fF of gate: CM feedback 0.4, CM crossover 0.75 to 2.3 MHz,
+CM margin 87.5 deg or more at four corners (ota bench); more would load the differential output for margin not needed. Bottom plate (met3) on the low-impedance output} -355 -645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -600 0 0 {name=CCN W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -630 0 0 {name=l75 lab=VCMC}
 C {devices/lab_pin.sym} 100 -570 0 0 {name=l76 lab=OUTN}
@@ -411,3 +410,13 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l170 lab=PRESET}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l171 lab=IBIAS}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l172 lab=VSS}
 T {preset: CRN bottom to VBN} 645 155 0 0 0.15 0.15 {}
+C {devices/ammeter.sym} -500 -700 0 0 {name=VPRB savecurrent=false spice_ignore=0 lvs_ignore=short}
+C {devices/lab_pin.sym} -500 -670 0 0 {name=l50 lab=VCMC}
+C {devices/lab_pin.sym} -500 -800 0 0 {name=l54 lab=VCMG}
+N -420 -800 -500 -800 {lab=VCMG}
+N -500 -800 -500 -730 {lab=VCMG}
+N 80 -800 80 -750 {lab=VCMG}
+N -500 -750 80 -750 {lab=VCMG}
+T {loop probe of the CM loop: 0 V from VCMC (the CMFB capacitors) to VCMG (the sink gates), a short in every analysis;
+lvs_ignore=short makes it one net in an LVS netlist (xschem with lvs_ignore set). The ota bench breaks the CM loop here,
+where the CMFB's control reaches the OTA: Tian's voltage injection on VPRB and current injection into VCMC} -460 -720 0 0 0.15 0.15 {}
