@@ -17,7 +17,8 @@
 * Differential loop: Tian's method, differential, at the OTA inputs (break between each top plate and its OTA
 *   input). Run 1: voltage injection +-1 (P, N); run 2: current injection +-1. Tv = -vx/vy, Ti = -ix/iy,
 *   T = (Tv Ti - 1)/(Tv + Ti + 2); PM = 180 + phase(T) at |T| = 1.
-* Common-mode loop: Tian's method at ota_fc's loop probe VPRB, the 0 V source where the CMFB's control VCMC
+* Common-mode loop: Tian's method at the bench's loop probe VPRB, a 0 V source between ota_fc_core's ports VCMC
+* (the CMFB's control) and VCMG (the sinks' gates), which ota_fc joins; the probe sits where the CMFB's control VCMC
 *   (node A, the CC/CR side, which returns the loop) reaches the sink gates (node B, which the loop leaves).
 *   VPRB is a high-impedance break (capacitors on one side, gates on the other), so both injections are used.
 *   Run 3: VPRB's AC voltage 1 (V(B) - V(A) = 1): Tv = -vA/vB = -vA/(vA + 1). Run 4: 1 A AC into A, VPRB at 0:
@@ -54,7 +55,9 @@
 * one stage's amplify network around one OTA; the load is wired outside
 .subckt ampnet OUTAP OUTAN VCM VREFP VREFN IB VDD VSS PZP PZN PYP PYN
 * PZP/PZN: top plates (loop side of the probe); PYP/PYN: OTA inputs (the probe sits outside, between them)
-XOTA PYN PYP OUTAP OUTAN VCM IB 0 VDD VDD 0 0 VDD VDD VSS ota_fc
+XOTA PYN PYP OUTAP OUTAN VCM IB 0 VDD VDD 0 0 VDD VDD VSS VCMC VCMG ota_fc_core
+* the common-mode loop probe: 0 V from the CMFB's control VCMC to the sinks' gates VCMG (which ota_fc joins)
+VPRB VCMG VCMC DC 0 AC 0
 XCFP PZP BFP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 XCFN PZN BFN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 XCSP PZP BSP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
@@ -86,7 +89,7 @@ RDP DP PZP 1e10
 RDN DN PZN 1e10
 * CMFB operating charge held (see the header)
 EH HOLD 0 VOL='V(IB) + (V(OUTAP) + V(OUTAN))/2 - V(VCM)'
-RH HOLD XOTA.VCMC 1e9
+RH HOLD VCMC 1e9
 .ends
 
 * crossbar (s = 1: straight closed, crossed open), wire, comparator input
@@ -130,7 +133,7 @@ VZ1P Y1P Z1P DC 0 AC 1
 VZ1N Y1N Z1N DC 0 AC 1 180
 IZ1P 0 Z1P DC 0 AC 0
 IZ1N 0 Z1N DC 0 AC 0 180
-ICM1 0 XN1.XOTA.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
+ICM1 0 XN1.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
 XX1 OA1P OA1N O1P O1N VDD1 0 xbar
 XL1 O1P O1N VCM VDD1 0 nextstage
 * ---- s24 ----
@@ -141,7 +144,7 @@ VZ2P Y2P Z2P DC 0 AC 1
 VZ2N Y2N Z2N DC 0 AC 1 180
 IZ2P 0 Z2P DC 0 AC 0
 IZ2N 0 Z2N DC 0 AC 0 180
-ICM2 0 XN2.XOTA.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
+ICM2 0 XN2.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
 XX2 OA2P OA2N O2P O2N VDD2 0 xbar
 XL2 O2P O2N VCM VDD2 0 nextstage
 * ---- s5 ----
@@ -152,7 +155,7 @@ VZ3P Y3P Z3P DC 0 AC 1
 VZ3N Y3N Z3N DC 0 AC 1 180
 IZ3P 0 Z3P DC 0 AC 0
 IZ3N 0 Z3N DC 0 AC 0 180
-ICM3 0 XN3.XOTA.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
+ICM3 0 XN3.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
 XX3 OA3P OA3N O3P O3N VDD3 0 xbar
 * ---- sw: s5 with OUTAP = VCM + 0.3 V, OUTAN = VCM - 0.3 V (top plate P = OUTAP, OTA INN = PYP = PZP - 0.3) ----
 VDD4 VDD4 0 {vdd}
@@ -162,7 +165,7 @@ VZ4P Y4P Z4P DC -0.3 AC 1
 VZ4N Y4N Z4N DC 0.3 AC 1 180
 IZ4P 0 Z4P DC 0 AC 0
 IZ4N 0 Z4N DC 0 AC 0 180
-ICM4 0 XN4.XOTA.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
+ICM4 0 XN4.VCMC DC 0 AC 0 PULSE(0 {ikick} {tkick} 0.5n 0.5n 2.5n 1)
 XX4 OA4P OA4N O4P O4N VDD4 0 xbar
 
 .control
@@ -215,16 +218,16 @@ alter @iz3n[acmag]=0
 alter @iz4p[acmag]=0
 alter @iz4n[acmag]=0
 * run 3 (ac3): voltage injection at VPRB
-alter @v.xn1.xota.vprb[acmag]=1
-alter @v.xn2.xota.vprb[acmag]=1
-alter @v.xn3.xota.vprb[acmag]=1
-alter @v.xn4.xota.vprb[acmag]=1
+alter @v.xn1.vprb[acmag]=1
+alter @v.xn2.vprb[acmag]=1
+alter @v.xn3.vprb[acmag]=1
+alter @v.xn4.vprb[acmag]=1
 ac dec 20 1 1g
 * run 4 (ac4): current injection into VCMC
-alter @v.xn1.xota.vprb[acmag]=0
-alter @v.xn2.xota.vprb[acmag]=0
-alter @v.xn3.xota.vprb[acmag]=0
-alter @v.xn4.xota.vprb[acmag]=0
+alter @v.xn1.vprb[acmag]=0
+alter @v.xn2.vprb[acmag]=0
+alter @v.xn3.vprb[acmag]=0
+alter @v.xn4.vprb[acmag]=0
 alter @icm1[acmag]=1
 alter @icm2[acmag]=1
 alter @icm3[acmag]=1
@@ -264,30 +267,30 @@ let vy4 = ac1.v(y4p) - ac1.v(y4n)
 let adb4 = db((ac1.v(oa4p) - ac1.v(oa4n))/vy4)
 
 * common-mode loop gain (A = VCMC, B = the sink gates)
-let va1 = ac3.v(xn1.xota.vcmc)
+let va1 = ac3.v(xn1.vcmc)
 let tvc1 = -va1/(va1 + 1)
-let ip1 = ac4.i(v.xn1.xota.vprb)
+let ip1 = ac4.i(v.xn1.vprb)
 let tic1 = -(1 + ip1)/ip1
 let tc1 = (tvc1*tic1 - 1)/(tvc1 + tic1 + 2)
 let tcmag1 = mag(tc1)
 let tcph1 = 180/pi*cph(tc1)
-let va2 = ac3.v(xn2.xota.vcmc)
+let va2 = ac3.v(xn2.vcmc)
 let tvc2 = -va2/(va2 + 1)
-let ip2 = ac4.i(v.xn2.xota.vprb)
+let ip2 = ac4.i(v.xn2.vprb)
 let tic2 = -(1 + ip2)/ip2
 let tc2 = (tvc2*tic2 - 1)/(tvc2 + tic2 + 2)
 let tcmag2 = mag(tc2)
 let tcph2 = 180/pi*cph(tc2)
-let va3 = ac3.v(xn3.xota.vcmc)
+let va3 = ac3.v(xn3.vcmc)
 let tvc3 = -va3/(va3 + 1)
-let ip3 = ac4.i(v.xn3.xota.vprb)
+let ip3 = ac4.i(v.xn3.vprb)
 let tic3 = -(1 + ip3)/ip3
 let tc3 = (tvc3*tic3 - 1)/(tvc3 + tic3 + 2)
 let tcmag3 = mag(tc3)
 let tcph3 = 180/pi*cph(tc3)
-let va4 = ac3.v(xn4.xota.vcmc)
+let va4 = ac3.v(xn4.vcmc)
 let tvc4 = -va4/(va4 + 1)
-let ip4 = ac4.i(v.xn4.xota.vprb)
+let ip4 = ac4.i(v.xn4.vprb)
 let tic4 = -(1 + ip4)/ip4
 let tc4 = (tvc4*tic4 - 1)/(tvc4 + tic4 + 2)
 let tcmag4 = mag(tc4)
@@ -319,7 +322,7 @@ meas ac tc0db3 find tcmag3 at=1k
 meas ac tc0db4 find tcmag4 at=1k
 meas ac tc0ph1 find tcph1 at=1k
 * the sink gates' load on the CMFB (run 4: current into B over its voltage, as a capacitance at 1 MHz)
-let cgb1 = imag(-ip1/ac4.v(xn1.xota.vcmc))/(2*pi*frequency)
+let cgb1 = imag(-ip1/ac4.v(xn1.vcmc))/(2*pi*frequency)
 meas ac cgb1m find cgb1 at=1meg
 
 let pm_deg_s1 = 180 + ph1
