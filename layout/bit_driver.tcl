@@ -103,10 +103,11 @@ lf::taprow p -1.5 $yss [expr {$xend - 0.5}]
 lf::taprow n -1.5 $ydd [expr {$xend - 0.5}]
 lf::rect nwell -1.5 [expr {$yb - 0.2}] [expr {$xend - 0.5}] [expr {$ydd + 0.45}]
 # ports: the controls and inputs at the left end of their channel-A tracks (staggered)
-set j 0
+# a comb at the left edge: port k at x = -2.5 - 0.8 k, y = 2 + 1.0 k
+set k 0
 foreach net {Q QB PHA SP SPB SN SNB XS XSB XC XCB} {
-    lf::tport $net.a $net [expr {$j % 2 ? -1.2 : -0.6}]
-    incr j
+    lf::comb $net.a $net [expr {-2.5 - 0.8 * $k}] [expr {2.0 + 1.0 * $k}]
+    incr k
 }
 lf::tracks
 lf::bx -1.5 [expr {$yss-0.24}] [expr {$xend - 0.5}] [expr {$yss+0.24}]

@@ -109,28 +109,32 @@ foreach {a b} {Q.n Q.m QB.n QB.m SAI.n SAI.m SBI.n SBI.m OUTA.n OUTA.m OUTB.n OU
     lf::riser $xr $a $b
     set xr [expr {$xr + 0.6}]
 }
-# VDD of channel M (the clamps' drains and gates) up to VDD rail 2, left of everything
-lf::reach VDD.m -2.0
-lf::via1 -2.0 $lf::trk(VDD.m)
-lf::via1 -2.0 $ydd2
-lf::path metal2 0.26 [list -2.0 $lf::trk(VDD.m) -2.0 $ydd2]
-# substrate tap row to the VSS rail
-lf::path metal2 0.3 [list -3.2 $yss -3.2 $ytap]
-lf::via1 -3.2 $yss
-lf::via1 -3.2 $ytap
+# VDD of channel M (the clamps' drains and gates) up to VDD rail 2, at the right end
+set xv [expr {$xN2end + 0.5}]
+lf::reach VDD.m $xv
+lf::via1 $xv $lf::trk(VDD.m)
+lf::via1 $xv $ydd2
+lf::path metal2 0.26 [list $xv $lf::trk(VDD.m) $xv $ydd2]
+# substrate tap row to the VSS rail, at the right end
+set xt [expr {$xN2end + 1.5}]
+lf::path metal2 0.3 [list $xt $yss $xt $ytap]
+lf::via1 $xt $yss
+lf::via1 $xt $ytap
 
 # ---------------------------------------------------------------- rails, wells, ports
-set xr0 -3.5; set xr1 [expr {max($xend, $xr + 1)}]
+set xr0 -3.5; set xr1 [expr {max($xend + 1.5, $xr + 1)}]
 lf::taprow p $xr0 $yss $xr1
 lf::taprow n $xr0 $ydd2 $xr1
 lf::taprow n $xr0 $ydd1 $xr1
 lf::rect nwell [expr {$xr0 - 0.3}] [expr {$ytopM + 0.25}] [expr {$xr1 + 0.3}] [expr {$ydd1 + 0.6}]
-lf::rect metal2 [expr {$xr0 + 0.1}] $ydd2 [expr {$xr0 + 0.4}] $ydd1
-lf::via1 [expr {$xr0 + 0.25}] $ydd2
-lf::via1 [expr {$xr0 + 0.25}] $ydd1
-set j 0
+lf::rect metal2 [expr {$xr1 - 0.4}] $ydd2 [expr {$xr1 - 0.1}] $ydd1
+lf::via1 [expr {$xr1 - 0.25}] $ydd2
+lf::via1 [expr {$xr1 - 0.25}] $ydd1
+# a comb at the left edge: port k at x = -4.5 - 0.8 k, y = 2 + 1.0 k
+set k 0
 foreach {key name} {INP INP INN INN IBIAS.n IBIAS LAT.n LAT Q.n Q QB.n QB} {
-    lf::tport $key $name [expr {round($lf::trk($key) / 0.5) % 2 ? -1.3 : -0.7}]
+    lf::comb $key $name [expr {-4.5 - 0.8 * $k}] [expr {2.0 + 1.0 * $k}]
+    incr k
 }
 lf::tracks
 lf::bx $xr0 [expr {$yss-0.24}] $xr1 [expr {$yss+0.24}]

@@ -243,6 +243,8 @@ proc lf::start {cell} {
 proc lf::portxy {cell name} {
     set here [cellname list self]
     load $cell -silent
+    select top cell
+    select clear
     findlabel $name
     foreach {x1 y1 x2 y2} [box values] break
     load $here -silent
@@ -429,3 +431,154 @@ proc lf::channel {y0 keys {p 0.5}} {
     foreach k $keys { track $k $y; set y [expr {$y + $p}] }
     return [expr {$y - $p}]
 }
+
+# A port in a comb at the cell's left edge: track KEY carried left to x, then on metal2 to a labelled pad at
+# (x, y). Combs put each port at its own x and y, so that the level above reaches each from the left on one
+# horizontal wire.
+proc lf::comb {key name x y} {
+    variable trk
+    variable segs
+    set x [snap5 $x]
+    via1 $x $trk($key)
+    reach $key $x
+    path metal2 0.26 [list $x $trk($key) $x $y]
+    port $name $x $y
+    lappend segs [list $x [expr {min($y,$trk($key)) - 0.2}] [expr {max($y,$trk($key)) + 0.2}] [net $key] 0.2]
+}
+
+# ---------------------------------------------------------------------------------------------------------
+# Top level: metal3 runs horizontally, metal4 vertically. A net either has a spine (a metal4 line at the left,
+# where every block's comb port reaches it on one metal3 stub) or buses (metal3 lines in the channels between
+# rows, which cell pins reach on metal4 verticals). lf::tcheck lists wires of different nets that come closer
+# than the metal3/metal4 spacing.
+namespace eval lf {
+    variable w3 {}    ;# {y x1 x2 net halfwidth}
+    variable w4 {}    ;# {x y1 y2 net halfwidth}
+    variable spx      ;# spx(NET) = x of its spine
+    variable spy      ;# spy(NET) = {ymin ymax}
+    variable bus      ;# bus(KEY) = y
+    variable bx       ;# bx(KEY) = {xmin xmax}
+    array set spx {}; array set spy {}; array set bus {}; array set bx {}
+}
+proc lf::h3 {net y x1 x2 {w 0.4}} {
+    variable w3
+    set h [expr {$w / 2.0}]
+    rect metal3 [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
+    lappend w3 [list $y [expr {min($x1,$x2) - $h}] [expr {max($x1,$x2) + $h}] $net $h]
+}
+proc lf::v4 {net x y1 y2 {w 0.4}} {
+    variable w4
+    set h [expr {$w / 2.0}]
+    rect metal4 [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
+    lappend w4 [list $x [expr {min($y1,$y2) - $h}] [expr {max($y1,$y2) + $h}] $net $h]
+}
+proc lf::obst {layer net x1 y1 x2 y2} {
+    variable w3; variable w4
+    if {$layer eq "metal3"} {
+        lappend w3 [list [expr {($y1+$y2)/2.0}] $x1 $x2 $net [expr {abs($y2-$y1)/2.0}]]
+    } else {
+        lappend w4 [list [expr {($x1+$x2)/2.0}] $y1 $y2 $net [expr {abs($x2-$x1)/2.0}]]
+    }
+}
+# via from a cell's metal2 pin up to metal3 (and metal4)
+proc lf::up3 {net x y} { via2 $x $y; obst metal3 $net [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}] }
+proc lf::up4 {net x y} {
+    up3 $net $x $y
+    # a metal3 pad of the minimum area, long in y
+    rect metal3 [expr {$x-0.2}] [expr {$y-0.31}] [expr {$x+0.2}] [expr {$y+0.31}]
+    obst metal3 $net [expr {$x-0.2}] [expr {$y-0.31}] [expr {$x+0.2}] [expr {$y+0.31}]
+    via3 $x $y
+    obst metal4 $net [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+}
+proc lf::v34 {net x y} {
+    via3 $x $y
+    obst metal3 $net [expr {$x-0.19}] [expr {$y-0.17}] [expr {$x+0.19}] [expr {$y+0.17}]
+    obst metal4 $net [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+}
+proc lf::spine {net x} { variable spx; set spx($net) $x }
+proc lf::sreach {net y} {
+    variable spy
+    if {[info exists spy($net)]} { foreach {a b} $spy($net) break; set spy($net) [list [expr {min($a,$y)}] [expr {max($b,$y)}]] } else { set spy($net) [list $y $y] }
+}
+proc lf::bus {key y} { variable bus; set bus($key) $y }
+proc lf::breach {key x} {
+    variable bx
+    if {[info exists bx($key)]} { foreach {a b} $bx($key) break; set bx($key) [list [expr {min($a,$x)}] [expr {max($b,$x)}]] } else { set bx($key) [list $x $x] }
+}
+# a comb pin (metal2 pad at x y) to its net's spine, on one metal3 stub
+proc lf::stub {net x y} {
+    variable spx
+    up3 $net $x $y
+    h3 $net $y $x $spx($net)
+    v34 $net $spx($net) $y
+    sreach $net $y
+}
+# a cell pin (metal2 pad at x y) to bus KEY on a metal4 vertical
+proc lf::drop {key x y} {
+    variable bus
+    set net [net $key]
+    up4 $net $x $y
+    v4 $net $x $y $bus($key) 0.3
+    v34 $net $x $bus($key)
+    breach $key $x
+}
+# the bus KEY joined to its net's spine
+proc lf::tospine {key} {
+    variable spx; variable bus
+    set net [net $key]
+    breach $key $spx($net)
+    v34 $net $spx($net) $bus($key)
+    sreach $net $bus($key)
+}
+# draw every bus and spine
+proc lf::wires {} {
+    variable bus; variable bx; variable spx; variable spy
+    foreach key [array names bx] { foreach {a b} $bx($key) break; h3 [net $key] $bus($key) $a $b }
+    foreach net [array names spy] {
+        foreach {a b} $spy($net) break
+        if {$net eq "VDD" || $net eq "VSS"} { v4 $net $spx($net) $a $b 2.0 } else { v4 $net $spx($net) $a $b }
+    }
+}
+proc lf::tcheck {} {
+    variable w3; variable w4
+    set bad 0
+    foreach {lname segs} [list metal3 $w3 metal4 $w4] {
+        set n [llength $segs]
+        for {set i 0} {$i < $n} {incr i} {
+            foreach {a a1 a2 na ha} [lindex $segs $i] break
+            for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+                foreach {b b1 b2 nb hb} [lindex $segs $j] break
+                if {$na eq $nb} continue
+                if {abs($a - $b) < $ha + $hb + 0.3 && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3} {
+                    puts "TCHECK $lname: $na at $a ($a1..$a2) and $nb at $b ($b1..$b2)"
+                    incr bad
+                }
+            }
+        }
+    }
+    return $bad
+}
+# place a subcell with its origin at (x, y); flip = v mirrors it top-bottom
+proc lf::inst {cell name x y} {
+    variable org
+    set here [cellname list self]
+    load $cell -silent
+    select top cell
+    foreach {x1 y1 x2 y2} [lmap v [box values] {um $v}] break
+    load $here -silent
+    bx [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x1}] [expr {$y + $y1}]
+    getcell $cell
+    identify $name
+    select clear
+    set org($name) [list $cell $x $y $x1 $y1 $x2 $y2]
+}
+# absolute position of port PIN of instance NAME
+proc lf::ipin {name pin} {
+    variable org
+    variable pcache
+    foreach {cell x y} $org($name) break
+    if {![info exists pcache($cell,$pin)]} { set pcache($cell,$pin) [portxy $cell $pin] }
+    foreach {px py} $pcache($cell,$pin) break
+    return [list [expr {$x + $px}] [expr {$y + $py}]]
+}
+proc lf::ibox {name} { variable org; foreach {cell x y x1 y1 x2 y2} $org($name) break; return [list [expr {$x+$x1}] [expr {$y+$y1}] [expr {$x+$x2}] [expr {$y+$y2}]] }

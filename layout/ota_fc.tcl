@@ -182,9 +182,10 @@ foreach {a b} {TAIL.n1 TAIL.n2  SP.n1 SP.n3  SN.n1 SN.n3  FP.n2 FP.p  FN.n2 FN.p
     set xr [expr {$xr + 0.6}]
 }
 # substrate tap row of channel N2 to the VSS rail, at the left
-lf::path metal2 0.3 [list -2.6 $yss -2.6 $ytap2]
-lf::via1 -2.6 $yss
-lf::via1 -2.6 $ytap2
+set xt [expr {$xN1end + 0.4}]
+lf::path metal2 0.3 [list $xt $yss $xt $ytap2]
+lf::via1 $xt $yss
+lf::via1 $xt $ytap2
 
 # ---------------------------------------------------------------- CMFB capacitors, in a row right of the risers
 # Each top plate (c0) leaves on metal4 2 um to the left, clear of the capm, and each bottom plate (c1) from
@@ -216,11 +217,12 @@ foreach {n w top bot} {XCCP 3 VCMC.m OUTP  XCCN 3 VCMC.m OUTN  XCRP 2 BP AP  XCR
 set xend [expr {$xc + 1.0}]
 
 # ---------------------------------------------------------------- ports
-set xp -0.8
+# a comb at the left edge: port k at x = -4.5 - 0.8 k, y = 2 + 1.0 k
+set k 0
 foreach {key name} {INP INP INN INN OUTP OUTP OUTN OUTN VCM VCM IBIAS.m IBIAS PHS PHS PHSB PHSB PHA PHA PHAB PHAB
                     PRESET PRESET PRESETB PRESETB} {
-    set xp [expr {round($lf::trk($key) / $tp) % 2 ? -1.5 : -0.8}]
-    lf::tport $key $name $xp
+    lf::comb $key $name [expr {-4.5 - 0.8 * $k}] [expr {2.0 + 1.0 * $k}]
+    incr k
 }
 lf::tracks
 lf::bx -3 [expr {$yss-0.24}] [expr {$xN1end + 1}] [expr {$yss+0.24}]

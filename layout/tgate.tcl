@@ -25,19 +25,20 @@ proc tgate_draw {cell wn wp l} {
         set x [lf::cx MN $k]
         lf::via1 $x [lf::cy MN $k]
         lf::via1 $x [lf::cy MP $k]
-        lf::path metal2 0.14 [list $x [lf::cy MN $k] $x [lf::cy MP $k]]
+        lf::path metal2 0.26 [list $x [lf::cy MN $k] $x [lf::cy MP $k]]
     }
     # gates: EN out to the left, ENB out to the right, on metal1 beyond the diffusion columns
     set yen [lf::gy MN]; set yenb [lf::gy MP]
     lf::rect metal1 -1.15 [expr {$yen-0.115}] [lf::gx MN] [expr {$yen+0.115}]
     lf::rect metal1 [lf::gx MP] [expr {$yenb-0.115}] 1.15 [expr {$yenb+0.115}]
-    lf::via1 -0.95 $yen
-    lf::via1 0.95 $yenb
-    set ym [expr {($yen + $yenb) / 2.0}]
-    lf::port EN -0.95 $yen
-    lf::port ENB 0.95 $yenb
-    lf::port A [lf::cx MN 0] [expr {$ym - 0.25}]
-    lf::port B [lf::cx MN 1] [expr {$ym + 0.25}]
+    lf::via1 -1.0 $yen
+    lf::via1 1.0 $yenb
+    # pins on a 2 x 2 diagonal (EN and B low, A and ENB high), so that the level above lands metal3/metal4
+    # pads on all four and on its neighbours' at 2.8 um pitch
+    lf::port EN -1.0 $yen
+    lf::port ENB 1.0 $yenb
+    lf::port A [lf::cx MN 0] $yenb
+    lf::port B [lf::cx MN 1] $yen
     # rails as ports
     lf::bx $xl [expr {$yss-0.24}] $xr [expr {$yss+0.24}]
     label VSS c metal1

@@ -1,4 +1,8 @@
-* fold_residue: the part of a Laufold folding stage after its input switches, shared by stage 1 and stages 2-5.
+* fold_residue: the part of a Laufold folding stage after its input switches. Two subcircuits, one body:
+*   fold_residue      stage 1, drawn: no estimated wire loads (its extracted netlist has the real ones)
+*   fold_residue_est  stages 2-5, not drawn yet: the same devices and the estimated wire loads XCW_*
+* The two bodies must stay equal device for device; node and instance names are the same, so that probes
+* such as xs1.xres.tp and xs2.xres.tp reach the same nodes.
 *
 * Flip-around residue amplifier, fully differential, Cs = Cf = 100 fF (cap_mim_m3_1, 7 x 7 um) per side.
 *   sample phase (PHS, PHSE): the bottom plates BSP/BFP (BSN/BFN) follow the stage input through the input
@@ -10,7 +14,7 @@
 *     outside the feedback loop.
 * The MIM's top plate (c0, capm) faces the OTA input, where its smaller parasitic costs less feedback factor;
 * the bottom plate (c1, met3) is the switched node.
-* Estimated wire loads are named XCW_* (kit MIM capacitors to VSS); drawing replaces them.
+* Estimated wire loads are named XCW_* (kit MIM capacitors to VSS), in fold_residue_est only.
 *
 * Ports: BSP BFP BSN BFN   bottom plates of Cs and Cf, P and N side (driven by the input switches)
 *        OUTP OUTN         residue to the next stage (after the crossbar)
@@ -57,6 +61,45 @@ XXNN OUTAN OUTN XS XSB VDD VSS tgate_s
 XXPN OUTAP OUTN XC XCB VDD VSS tgate_s
 XXNP OUTAN OUTP XC XCB VDD VSS tgate_s
 
+.ends fold_residue
+
+* stages 2-5: fold_residue with the estimated wire loads of an undrawn stage
+.subckt fold_residue_est BSP BFP BSN BFN OUTP OUTN VCM VREFP VREFN PHSE PHSEB PHS PHSB PHA PHAB
++ PRESET PRESETB IBOTA Q QB VDD VSS
+
+* sampling capacitors: 100 fF each, large enough for kT/C (0.2 mV rms) and 0.07 % MIM matching at 7 x 7 um
+XCSP TP BSP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCFP TP BFP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCSN TN BSN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCFN TN BFN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+
+* top-plate reset to VCM, opened first by the early phase: its charge injection is common mode
+XSTP TP VCM PHSE PHSEB VDD VSS tgate_s
+XSTN TN VCM PHSE PHSEB VDD VSS tgate_s
+
+* OTA: the top plate of the P side drives the inverting input, so Cf from OUTA_P closes a negative loop
+XOTA TN TP OUTAP OUTAN VCM IBOTA PHS PHSB PHA PHAB PRESET PRESETB VDD VSS ota_fc
+
+* OTA outputs shorted in the sample phase: each amplify phase starts from a zero differential output
+XSSH OUTAP OUTAN PHS PHSB VDD VSS tgate_s
+
+* feedback: Cf bottom plate to the OTA output in the amplify phase (inside the loop: tgate_loop, DR6)
+XSFP BFP OUTAP PHA PHAB VDD VSS tgate_loop
+XSFN BFN OUTAN PHA PHAB VDD VSS tgate_loop
+
+* reference switches (inside the loop: tgate_loop). SP = PHA & s, SN = PHA & !s, never both at once.
+XSRPP BSP VREFP SP SPB VDD VSS tgate_loop
+XSRPN BSP VREFN SN SNB VDD VSS tgate_loop
+XSRNN BSN VREFN SP SPB VDD VSS tgate_loop
+XSRNP BSN VREFP SN SNB VDD VSS tgate_loop
+XBD Q QB PHA PHAB SP SPB SN SNB XS XSB XC XCB VDD VSS bit_driver
+
+* crossbar after the OTA, outside the loop: straight when s = 1, crossed when s = 0
+XXPP OUTAP OUTP XS XSB VDD VSS tgate_s
+XXNN OUTAN OUTN XS XSB VDD VSS tgate_s
+XXPN OUTAP OUTN XC XCB VDD VSS tgate_s
+XXNP OUTAN OUTP XC XCB VDD VSS tgate_s
+
 * estimated wire loads (drawing replaces them): top plates about 9 fF, OTA outputs and residue wires 20 fF
 XCWTP TP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 XCWTN TN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
@@ -64,4 +107,4 @@ XCWAP OUTAP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 XCWAN OUTAN VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 XCWOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 XCWON OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
-.ends fold_residue
+.ends fold_residue_est

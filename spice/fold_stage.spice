@@ -19,7 +19,7 @@ XSINS INN BSN PHS PHSB VDD VSS tgate_s
 XSINF INN BFN PHS PHSB VDD VSS tgate_s
 
 XRES BSP BFP BSN BFN OUTP OUTN VCM VREFP VREFN PHSE PHSEB PHS PHSB PHA PHAB PRESET PRESETB IBOTA Q QB
-+ VDD VSS fold_residue
++ VDD VSS fold_residue_est
 
 * comparator: s_k = (x_k > 0), decided as PHSE falls
 XCMP INP INN PHSEB Q QB IBCMP VDD VSS comparator
