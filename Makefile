@@ -19,7 +19,7 @@ HD_LIB     := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE   := $(HD)/spice/sky130_fd_sc_hd.spice
 
 .PHONY: help netlists gates cosim logic logic-bench sim corners wake ota cmp pd power test ci-prep \
-        check-corner signoff clean
+        check-corner signoff clean stage1
 
 help:
 	@echo "make netlists            leaf netlists from xschem into $(NETDIR)/"
@@ -31,6 +31,7 @@ help:
 	@echo "make ota|cmp|pd|power CORNER=tt   one bench at one corner"
 	@echo "make test                the Python tests and the sequencer's bench"
 	@echo "make signoff             signoff run $(CONFIG) (every row, every corner: long)"
+	@echo "make stage1              draw stage 1 in Magic ($(S1_DIR)/fold_stage1.gds), match and extract it"
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -89,6 +90,36 @@ corners: ci-prep
 
 wake ota cmp pd power: check-corner ci-prep
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---------------------------------------------------------------- stage 1 drawn
+# One Magic run a leaf, then the top; each script checks its own wiring and Magic's DRC and prints
+# "DRC CELL: N". signoff extract then matches the layout against the schematic (netgen) and writes the
+# extracted netlist, build/extracted/fold_stage1.spice. `signoff run signoff/stage1.toml` is the whole check.
+S1_DIR     := $(BUILD)/stage1
+S1_LEAVES  := tgate_in1 tgate_loop tgate_s cap_s1 ota_fc bit_driver comparator_s1
+MAGIC_RUN  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+stage1: $(S1_DIR)/fold_stage1.gds netlists
+	signoff extract signoff/stage1.toml fold_stage1
+
+$(S1_DIR)/%.mag: layout/%.tcl layout/lib.tcl
+	@mkdir -p $(S1_DIR)
+	cd $(S1_DIR) && LAYOUT_OUT=. $(MAGIC_RUN) $(abspath $<) < /dev/null > $*.log 2>&1
+	@grep -q '^DRC $*: 0$$' $(S1_DIR)/$*.log || { grep -A20 '^DRC\|CHECK' $(S1_DIR)/$*.log; echo "$*: not drawn clean (see $(S1_DIR)/$*.log)"; exit 1; }
+
+$(S1_DIR)/tgate_in1.mag $(S1_DIR)/tgate_loop.mag $(S1_DIR)/tgate_s.mag: layout/tgate.tcl
+# one Magic run at a time: the leaves write the kit's device cells that they share into the same folder
+$(S1_DIR)/tgate_loop.mag: | $(S1_DIR)/tgate_in1.mag
+$(S1_DIR)/tgate_s.mag: | $(S1_DIR)/tgate_loop.mag
+$(S1_DIR)/cap_s1.mag: | $(S1_DIR)/tgate_s.mag
+$(S1_DIR)/ota_fc.mag: | $(S1_DIR)/cap_s1.mag
+$(S1_DIR)/bit_driver.mag: | $(S1_DIR)/ota_fc.mag
+$(S1_DIR)/comparator_s1.mag: | $(S1_DIR)/bit_driver.mag
+
+$(S1_DIR)/fold_stage1.gds: layout/stage1.tcl layout/lib.tcl $(addprefix $(S1_DIR)/,$(addsuffix .mag,$(S1_LEAVES)))
+	cd $(S1_DIR) && LAYOUT_OUT=. $(MAGIC_RUN) $(abspath layout/stage1.tcl) < /dev/null > stage1.log 2>&1
+	@grep -q '^DRC fold_stage1: 0$$' $(S1_DIR)/stage1.log && grep -q 'conflicts: 0$$' $(S1_DIR)/stage1.log \
+	  || { grep -A20 '^DRC\|TCHECK' $(S1_DIR)/stage1.log; echo "fold_stage1: not drawn clean (see $(S1_DIR)/stage1.log)"; exit 1; }
 
 # ---------------------------------------------------------------- tests and sign-off
 test: logic-bench

@@ -1,0 +1,65 @@
+"""Runner of benches/stage1_loop.sp, the loop-gain bench of the drawn stage 1 (a signoff command bench).
+
+The extracted fold_stage1 is one flat subcircuit, where ngspice cannot put a probe between two devices. This
+script copies it as fold_stage1_probe and breaks it at the OTA's input gates: every MOS gate on the top-plate
+nets xres_tp and xres_tn (the input pair's, and nothing else) moves to a new net, xres_tpg or xres_tng, and the
+two sides of each break, the OTA outputs and the CMFB node become ports. Then it runs the deck at the corner
+that signoff gives ($SIGNOFF_HEADER) in $SIGNOFF_DIR and passes on what ngspice prints. Exit 1 when the break
+is not where it should be or ngspice fails.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BREAKS = {"xres_tp": "xres_tpg", "xres_tn": "xres_tng"}
+EXPOSED = ["xres_tp", "xres_tn", "xres_tpg", "xres_tng", "xres_outap", "xres_outan", "xres_xota_vcmc"]
+GATES_PER_SIDE = 2  # M1 and M2 of ota_fc are two 5 um units each
+
+
+def probed(netlist):
+    text = netlist.replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+fold_stage1\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        sys.exit("stage1_loop: no .subckt fold_stage1 in $SIGNOFF_NETLIST")
+    ports, lines = body[1].split(), body[2].strip("\n").split("\n")
+    moved = {net: 0 for net in BREAKS}
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Xx" and re.search(r"__[np]fet_", line) and len(words) > 2 and words[2] in BREAKS:
+            moved[words[2]] += 1
+            words[2] = BREAKS[words[2]]
+            line = " ".join(words)
+        out.append(line)
+    if any(count != GATES_PER_SIDE for count in moved.values()):
+        sys.exit(f"stage1_loop: expected {GATES_PER_SIDE} gates on each top plate, found {moved}")
+    nets = set(re.findall(r"\S+", "\n".join(out)))
+    if missing := [net for net in EXPOSED if net not in nets]:
+        sys.exit(f"stage1_loop: nets not in the extracted netlist: {missing}")
+    head = f".subckt fold_stage1_probe {' '.join(ports + EXPOSED)}"
+    return "* fold_stage1 broken at its OTA's input gates by benches/stage1_loop.py\n" + "\n".join([head, *out, ".ends"]) + "\n"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    probe = folder / "fold_stage1_probe.spice"
+    probe.write_text(probed(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    deck = (ROOT / "benches/stage1_loop.sp").read_text().split("\n", 1)[1]
+    run = folder / "stage1_loop_run.sp"
+    run.write_text("* stage1_loop at " + os.environ.get("SIGNOFF_CORNER", "?") + "\n"
+                   + Path(os.environ["SIGNOFF_HEADER"]).read_text()
+                   + f'.include "{probe}"\n.include "{ROOT / "build/netlist/tgate_s.spice"}"\n'
+                   + deck + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, capture_output=True, text=True)
+    (folder / "stage1_loop.log").write_text(done.stdout + done.stderr)
+    print(done.stdout)
+    figures = dict(re.findall(r"(?m)^(pm_deg|ugf_mhz|t0_db)\s*=\s*(\S+)", done.stdout))
+    if done.returncode != 0 or len(figures) != 3 or re.search(r"(?mi)^(error|.*failed)", done.stdout):
+        sys.exit(f"stage1_loop: ngspice failed or printed no figures (see {folder}/stage1_loop.log)")
+
+
+if __name__ == "__main__":
+    main()
