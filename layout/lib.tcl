@@ -548,7 +548,10 @@ proc lf::tcheck {} {
             foreach {a a1 a2 na ha} [lindex $segs $i] break
             for {set j [expr {$i+1}]} {$j < $n} {incr j} {
                 foreach {b b1 b2 nb hb} [lindex $segs $j] break
-                if {$na eq $nb} continue
+                # shapes of one net may touch; apart, they need the spacing like any others
+                if {$na eq $nb && (abs($a - $b) <= $ha + $hb && $a1 <= $b2 && $b1 <= $a2)} continue
+                if {$na eq $nb && abs($a - $b) > $ha + $hb + 0.3} continue
+                if {$na eq $nb && abs($a - $b) <= $ha + $hb && ($a1 > $b2 + 0.3 || $b1 > $a2 + 0.3)} continue
                 if {abs($a - $b) < $ha + $hb + 0.3 && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3} {
                     puts "TCHECK $lname: $na at $a ($a1..$a2) and $nb at $b ($b1..$b2)"
                     incr bad

@@ -219,8 +219,9 @@ set xend [expr {$xc + 1.0}]
 # ---------------------------------------------------------------- ports
 # a comb at the left edge: port k at x = -4.5 - 0.8 k, y = 2 + 1.0 k
 set k 0
-foreach {key name} {INP INP INN INN OUTP OUTP OUTN OUTN VCM VCM IBIAS.m IBIAS PHS PHS PHSB PHSB PHA PHA PHAB PHAB
-                    PRESET PRESET PRESETB PRESETB} {
+# (the inputs first and the outputs last, so that the level above keeps their wires apart)
+foreach {key name} {INN INN VCM VCM INP INP IBIAS.m IBIAS PHS PHS PHSB PHSB PHA PHA PHAB PHAB PRESET PRESET
+                    PRESETB PRESETB OUTP OUTP OUTN OUTN} {
     lf::comb $key $name [expr {-4.5 - 0.8 * $k}] [expr {2.0 + 1.0 * $k}]
     incr k
 }

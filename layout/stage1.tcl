@@ -1,17 +1,19 @@
 # fold_stage1: places the drawn leaves of stage 1 and wires them (fold_stage1 with its fold_residue, flat).
 # Run after the leaf scripts (make stage1 does). Writes LAYOUT_OUT/fold_stage1.mag and fold_stage1.gds.
 #
-# Floorplan, bottom to top, every block's left edge at x = 0:
-#   comparator_s1 | row R1: replica switches XRRP XRRN, crossbar XXPP XXNN XXPN XXNP, output short XSSH, with
-#   the replica capacitors XCRP XCRN at its right | channel B | bit_driver | ota_fc | channel C | row P: the P
-#   side's switches XSIPS XSIPF XSRPP XSRPN XSFP XSTP | channel D | cap_s1 (CSP CFP CSN CFN and dummies) |
-#   channel E | row N: the N side's switches | channel F.
+# Floorplan, bottom to top, every block's left edge near x = 0:
+#   comparator_s1 | row R1: replica switches XRRP XRRN, replica capacitors XCRP XCRN | channel B | bit_driver |
+#   ota_fc | channel C | the switch row: XSIPS XSIPF XSRPP XSRPN XSFP XSTP, their mirror image XSTN XSFN XSRNP
+#   XSRNN XSINF XSINS, then the crossbar XXPP XXNN XXPN XXNP and the output short XSSH | channel D | cap_s1
+#   (CSP CFP CSN CFN in common centroid with dummies; all its exits on its bottom edge).
 # Wiring: metal3 horizontal, metal4 vertical, over the leaves (which use metal1 and metal2 only, except the
-# capacitors). Every net that joins blocks has a spine, a metal4 line at the left (x < -16), and every port
-# of fold_stage1 is labelled on its spine. Comb ports of the OTA, comparator and bit driver reach their
+# capacitors). A net that joins distant blocks has a spine, a metal4 line at the left (x < -16), and every
+# port of fold_stage1 is labelled on its spine. Comb ports of the OTA, comparator and bit driver reach their
 # spines on one metal3 stub each; switch pins reach the metal3 buses of the channel above or below their row
-# on metal4. The capacitor nodes (TP TN BSP BFP BSN BFN) stay local: buses in channels D and E, and the top
-# plates run straight down to the OTA's inputs on metal4 (TP to INN, TN to INP, as the schematic has it).
+# on metal4. The loop's own nodes stay short and local: the capacitor nodes (TP TN BSP BFP BSN BFN) in channel
+# D, the OTA outputs (OUTAP OUTAN) in channel C, and the OTA's inputs and outputs run straight down its comb on
+# metal4 (TP to INN, TN to INP, as the schematic has it). P and N sides are mirror images about the array's
+# centre line down to channel D.
 source [file join [file dirname [info script]] lib.tcl]
 
 set cell fold_stage1
@@ -20,7 +22,7 @@ lf::reset
 
 # ---------------------------------------------------------------- spines
 set spnets {INP INN CRP CRN OUTP OUTN VCM VREFP VREFN PHS PHSB PHSE PHSEB PHA PHAB PRESET PRESETB IBOTA IBCMP
-            Q QB OUTAP OUTAN SP SPB SN SNB XS XSB XC XCB}
+            Q QB SP SPB SN SNB XS XSB XC XCB}
 set i 0
 foreach n $spnets { lf::spine $n [expr {-17.0 - 0.8 * $i}]; incr i }
 lf::spine VSS -45.0
@@ -104,27 +106,20 @@ combs XCMP {INP CRP INN CRN IBIAS IBCMP LAT PHSEB Q Q QB QB}
 rail XCMP VSS; rail XCMP VDD
 set ytop [lindex [lf::ibox XCMP] 3]
 
-# ---------------------------------------------------------------- row R1 and the replica capacitors
+# ---------------------------------------------------------------- row R1: replica switches and capacitors
 set yR1 [expr {$ytop + 2.5}]
-set ytop [tgrow $yR1 {{XRRP tgate_in1 1.4} {XRRN tgate_in1 4.2} {XXPP tgate_s 7.0} {XXNN tgate_s 9.8}
-                      {XXPN tgate_s 12.6} {XXNP tgate_s 15.4} {XSSH tgate_s 18.2}}]
-vddjoin XRRN XXPP
+set ytop [tgrow $yR1 {{XRRP tgate_in1 1.4} {XRRN tgate_in1 4.2}}]
 rail XRRP VSS; rail XRRP VDD
 torail XRRP EN VDD; torail XRRP ENB VSS
 torail XRRN EN VDD; torail XRRN ENB VSS
 set ycr [expr {$yR1 + 3.3}]
-foreach {n xc} {XCRP 28.0 XCRN 40.0} {
+foreach {n xc} {XCRP 12.0 XCRN 24.0} {
     lf::mim $n 7 7 $xc $ycr
     lf::obst metal3 OBST [expr {$xc - 5.8}] [expr {$ycr - 5.1}] [expr {$xc + 5.8}] [expr {$ycr + 5.1}]
 }
 set y0B [expr {$ycr + 3.7 + 1.9}]
-set ytopB [chan $y0B {OUTAP.b OUTAN.b OUTP.b OUTN.b XS.b XSB.b XC.b XCB.b PHS.b PHSB.b INP.b INN.b CRP.b CRN.b VCM.b}]
-drops {XRRP A INP.b  XRRP B CRP.b  XRRN A INN.b  XRRN B CRN.b
-       XXPP A OUTAP.b  XXPP B OUTP.b  XXPP EN XS.b  XXPP ENB XSB.b
-       XXNN A OUTAN.b  XXNN B OUTN.b  XXNN EN XS.b  XXNN ENB XSB.b
-       XXPN A OUTAP.b  XXPN B OUTN.b  XXPN EN XC.b  XXPN ENB XCB.b
-       XXNP A OUTAN.b  XXNP B OUTP.b  XXNP EN XC.b  XXNP ENB XCB.b
-       XSSH A OUTAP.b  XSSH B OUTAN.b  XSSH EN PHS.b  XSSH ENB PHSB.b}
+set ytopB [chan $y0B {INP.b INN.b CRP.b CRN.b VCM.b}]
+drops {XRRP A INP.b  XRRP B CRP.b  XRRN A INN.b  XRRN B CRN.b}
 # replica capacitors: top plate (CRP, CRN) out to the left on metal4, bottom plate (VCM) from the strip's top
 foreach {n net} {XCRP CRP.b XCRN CRN.b} {
     set t $lf::pin($n,top)
@@ -140,7 +135,7 @@ foreach {n net} {XCRP CRP.b XCRN CRN.b} {
     lf::v34 VCM $sx $lf::bus(VCM.b)
     lf::breach VCM.b $sx
 }
-foreach k {OUTAP.b OUTAN.b OUTP.b OUTN.b XS.b XSB.b XC.b XCB.b PHS.b PHSB.b INP.b INN.b CRP.b CRN.b VCM.b} { lf::tospine $k }
+foreach k {INP.b INN.b CRP.b CRN.b VCM.b} { lf::tospine $k }
 
 # ---------------------------------------------------------------- bit driver
 lf::inst bit_driver XBD 0 [expr {$ytopB + 2.0}]
@@ -148,70 +143,83 @@ combs XBD {Q Q QB QB PHA PHA SP SP SPB SPB SN SN SNB SNB XS XS XSB XSB XC XC XCB
 rail XBD VSS; rail XBD VDD
 set ytop [lindex [lf::ibox XBD] 3]
 
-# ---------------------------------------------------------------- OTA
-lf::inst ota_fc XOTA 0 [expr {$ytop + 2.0}]
-combs XOTA {OUTP OUTAP OUTN OUTAN VCM VCM IBIAS IBOTA PHS PHS PHSB PHSB PHA PHA PHAB PHAB PRESET PRESET PRESETB PRESETB}
+# ---------------------------------------------------------------- OTA (its outputs and inputs stay local)
+lf::inst ota_fc XOTA 14.0 [expr {$ytop + 2.0}]
+combs XOTA {VCM VCM IBIAS IBOTA PHS PHS PHSB PHSB PHA PHA PHAB PHAB PRESET PRESET PRESETB PRESETB}
 rail XOTA VSS; rail XOTA VDD
 set ytop [lindex [lf::ibox XOTA] 3]
 
-# ---------------------------------------------------------------- channel C, row P, channel D
-set ytopC [chan [expr {$ytop + 1.5}] {INP.c PHS.c PHSB.c VREFP.c VREFN.c SP.c SPB.c SN.c SNB.c PHA.c PHAB.c OUTAP.c VCM.c PHSE.c PHSEB.c}]
+# ---------------------------------------------------------------- channel C, the switch row, channel D
+# OUTAP and OUTAN at the two ends of channel C, apart
+set chC {OUTAP.c INP.c INN.c PHS.c PHSB.c VREFP.c VREFN.c SP.c SPB.c SN.c SNB.c PHA.c PHAB.c PHSE.c PHSEB.c VCM.c
+         OUTP.c OUTN.c XS.c XSB.c XC.c XCB.c OUTAN.c}
+set ytopC [chan [expr {$ytop + 1.5}] $chC]
 set yP [expr {$ytopC + 1.5}]
-# rows P and N sit so that the array's BSP and BFN pins (x = 9.95) meet their own nets' pins (XSRPN.A, XSFN.A)
-set xs 0.47
-proc at {c} { return [expr {$::xs + 1.4 + 2.8 * $c}] }
-set ytop [tgrow $yP [list [list XSIPS tgate_in1 [at 0]] [list XSIPF tgate_in1 [at 1]] [list XSRPP tgate_loop [at 2]] \
-                          [list XSRPN tgate_loop [at 3]] [list XSFP tgate_loop [at 4]] [list XSTP tgate_s [at 5]]]]
-vddjoin XSIPF XSRPP
+# the row: the P side's six switches, their mirror image for the N side, under the array; then the crossbar
+# and the output short. The row sits 2.43 um left of centre, where no pin that rises into channel D comes
+# closer than 0.75 um to an exit of the array of another net (nor of its own, unless they coincide).
+set xA 30.0
+set x0 [expr {$xA - 16.8 + 1.4 - 2.43}]
+set row {XSIPS tgate_in1 XSIPF tgate_in1 XSRPP tgate_loop XSRPN tgate_loop XSFP tgate_loop XSTP tgate_s
+         XSTN tgate_s XSFN tgate_loop XSRNP tgate_loop XSRNN tgate_loop XSINF tgate_in1 XSINS tgate_in1
+         XXPP tgate_s XXNN tgate_s XXPN tgate_s XXNP tgate_s XSSH tgate_s}
+set cells {}; set k 0
+foreach {n c} $row { lappend cells [list $n $c [expr {$x0 + 2.8 * $k}]]; incr k }
+set ytop [tgrow $yP $cells]
+set prev ""
+foreach {n c} $row {
+    if {$prev ne "" && $c ne $pc} { vddjoin $prev $n }
+    set prev $n; set pc $c
+}
 rail XSIPS VSS; rail XSIPS VDD
-set ytopD [chan [expr {$ytop + 1.2}] {BSP.d BFP.d TP.d VSS.d}]
+# TP and TN each between two VSS buses (shields), apart from each other and from the bottom plates' buses
+set ytopD [chan [expr {$ytop + 1.2}] {BSP.d BFP.d VSS.d TP.d VSS.e TN.d VSS.f BFN.d BSN.d}]
 drops {XSIPS A INP.c  XSIPS B BSP.d  XSIPS EN PHS.c  XSIPS ENB PHSB.c
        XSIPF A INP.c  XSIPF B BFP.d  XSIPF EN PHS.c  XSIPF ENB PHSB.c
        XSRPP A BSP.d  XSRPP B VREFP.c  XSRPP EN SP.c  XSRPP ENB SPB.c
        XSRPN A BSP.d  XSRPN B VREFN.c  XSRPN EN SN.c  XSRPN ENB SNB.c
        XSFP A BFP.d  XSFP B OUTAP.c  XSFP EN PHA.c  XSFP ENB PHAB.c
-       XSTP A TP.d  XSTP B VCM.c  XSTP EN PHSE.c  XSTP ENB PHSEB.c}
-foreach k {INP.c PHS.c PHSB.c VREFP.c VREFN.c SP.c SPB.c SN.c SNB.c PHA.c PHAB.c OUTAP.c VCM.c PHSE.c PHSEB.c} { lf::tospine $k }
+       XSTP A TP.d  XSTP B VCM.c  XSTP EN PHSE.c  XSTP ENB PHSEB.c
+       XSTN A TN.d  XSTN B VCM.c  XSTN EN PHSE.c  XSTN ENB PHSEB.c
+       XSFN A BFN.d  XSFN B OUTAN.c  XSFN EN PHA.c  XSFN ENB PHAB.c
+       XSRNP A BSN.d  XSRNP B VREFP.c  XSRNP EN SN.c  XSRNP ENB SNB.c
+       XSRNN A BSN.d  XSRNN B VREFN.c  XSRNN EN SP.c  XSRNN ENB SPB.c
+       XSINF A INN.c  XSINF B BFN.d  XSINF EN PHS.c  XSINF ENB PHSB.c
+       XSINS A INN.c  XSINS B BSN.d  XSINS EN PHS.c  XSINS ENB PHSB.c
+       XXPP A OUTAP.c  XXPP B OUTP.c  XXPP EN XS.c  XXPP ENB XSB.c
+       XXNN A OUTAN.c  XXNN B OUTN.c  XXNN EN XS.c  XXNN ENB XSB.c
+       XXPN A OUTAP.c  XXPN B OUTN.c  XXPN EN XC.c  XXPN ENB XCB.c
+       XXNP A OUTAN.c  XXNP B OUTP.c  XXNP EN XC.c  XXNP ENB XCB.c
+       XSSH A OUTAP.c  XSSH B OUTAN.c  XSSH EN PHS.c  XSSH ENB PHSB.c}
+foreach k {INP.c INN.c PHS.c PHSB.c VREFP.c VREFN.c SP.c SPB.c SN.c SNB.c PHA.c PHAB.c PHSE.c PHSEB.c VCM.c
+           OUTP.c OUTN.c XS.c XSB.c XC.c XCB.c} { lf::tospine $k }
+# the OTA's outputs from channel C, its inputs from channel D, straight down its comb
+foreach {pin key} {OUTP OUTAP.c OUTN OUTAN.c INN TP.d INP TN.d} {
+    foreach {x y} [lf::ipin XOTA $pin] break
+    lf::drop $key $x $y
+}
 
-# ---------------------------------------------------------------- capacitor array, channel E
-set xA 21.0
+# ---------------------------------------------------------------- capacitor array
 set yA [expr {$ytopD + 1.5 + 19.1}]
 lf::inst cap_s1 XCAP $xA $yA
 foreach {x1 y1 x2 y2} [lf::ibox XCAP] break
 lf::obst metal3 OBST [expr {$x1 - 1.2}] $y1 [expr {$x2 + 1.2}] $y2
-lf::obst metal4 OBST $x1 [expr {$y1 + 1.6}] $x2 [expr {$y2 - 1.6}]
-# array pins (metal4 pads on its edges) straight to their buses
+lf::obst metal4 OBST $x1 [expr {$y1 + 1.6}] $x2 $y2
+# array pins (metal4 pads on its bottom edge) straight down to their buses
 proc apin {pin key} {
     foreach {x y} [lf::ipin XCAP $pin] break
     lf::v4 [lf::net $key] $x $y $lf::bus($key)
     lf::v34 [lf::net $key] $x $lf::bus($key)
     lf::breach $key $x
 }
-apin BSP BSP.d; apin BFP BFP.d; apin TP TP.d; apin VSS VSS.d
-lf::tospine VSS.d
-set ytopE [chan [expr {$y2 + 1.2}] {BSN.e BFN.e TN.e}]
-apin BSN BSN.e; apin BFN BFN.e; apin TN TN.e
-# the top plates to the OTA's inputs
-foreach {x y} [lf::ipin XOTA INN] break
-lf::drop TP.d $x $y
-foreach {x y} [lf::ipin XOTA INP] break
-lf::drop TN.e $x $y
-
-# ---------------------------------------------------------------- row N, channel F
-set yN [expr {$ytopE + 1.2}]
-set xs -2.33
-set ytop [tgrow $yN [list [list XSINS tgate_in1 [at 0]] [list XSINF tgate_in1 [at 1]] [list XSRNN tgate_loop [at 2]] \
-                          [list XSRNP tgate_loop [at 3]] [list XSFN tgate_loop [at 4]] [list XSTN tgate_s [at 5]]]]
-vddjoin XSINF XSRNN
-rail XSINS VSS; rail XSINS VDD
-set ytopF [chan [expr {$ytop + 1.2}] {INN.f PHS.f PHSB.f VREFN.f VREFP.f SP.f SPB.f SN.f SNB.f PHA.f PHAB.f OUTAN.f VCM.f PHSE.f PHSEB.f}]
-drops {XSINS A INN.f  XSINS B BSN.e  XSINS EN PHS.f  XSINS ENB PHSB.f
-       XSINF A INN.f  XSINF B BFN.e  XSINF EN PHS.f  XSINF ENB PHSB.f
-       XSRNN A BSN.e  XSRNN B VREFN.f  XSRNN EN SP.f  XSRNN ENB SPB.f
-       XSRNP A BSN.e  XSRNP B VREFP.f  XSRNP EN SN.f  XSRNP ENB SNB.f
-       XSFN A BFN.e  XSFN B OUTAN.f  XSFN EN PHA.f  XSFN ENB PHAB.f
-       XSTN A TN.e  XSTN B VCM.f  XSTN EN PHSE.f  XSTN ENB PHSEB.f}
-foreach k {INN.f PHS.f PHSB.f VREFN.f VREFP.f SP.f SPB.f SN.f SNB.f PHA.f PHAB.f OUTAN.f VCM.f PHSE.f PHSEB.f} { lf::tospine $k }
+foreach {pin key} {BSP BSP.d BFP BFP.d TP TP.d TN TN.d BFN BFN.d BSN BSN.d VSS VSS.f} { apin $pin $key }
+# the shields run as far as the top plates' buses
+foreach k {VSS.d VSS.e VSS.f} {
+    lf::breach $k [lindex $lf::bx(TP.d) 0]
+    lf::breach $k [lindex $lf::bx(TN.d) 1]
+    lf::tospine $k
+}
+set ytopF $y2
 
 # ---------------------------------------------------------------- draw, label the ports on their spines, check
 # a port that meets its spine only once still gets a spine 2 um long, for its label
