@@ -144,7 +144,7 @@ rail XBD VSS; rail XBD VDD
 set ytop [lindex [lf::ibox XBD] 3]
 
 # ---------------------------------------------------------------- OTA (its outputs and inputs stay local)
-lf::inst ota_fc XOTA 14.0 [expr {$ytop + 2.0}]
+lf::inst ota_fc XOTA 12.0 [expr {$ytop + 2.0}]
 combs XOTA {VCM VCM IBIAS IBOTA PHS PHS PHSB PHSB PHA PHA PHAB PHAB PRESET PRESET PRESETB PRESETB}
 rail XOTA VSS; rail XOTA VDD
 set ytop [lindex [lf::ibox XOTA] 3]
@@ -213,6 +213,10 @@ proc apin {pin key} {
     lf::breach $key $x
 }
 foreach {pin key} {BSP BSP.d BFP BFP.d TP TP.d TN TN.d BFN BFN.d BSN BSN.d VSS VSS.f} { apin $pin $key }
+# the array's VSS exit carries on down past channels D and C as a shield between the top plates' drops to
+# the OTA and the switch row's phase lines
+foreach {x y} [lf::ipin XCAP VSS] break
+lf::v4 VSS $x $lf::bus(VSS.f) [expr {[lindex [lf::ibox XOTA] 3] + 0.5}]
 # the shields run as far as the top plates' buses
 foreach k {VSS.d VSS.e VSS.f} {
     lf::breach $k [lindex $lf::bx(TP.d) 0]
