@@ -16,7 +16,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BREAKS = {"xres_tp": "xres_tpg", "xres_tn": "xres_tng"}
 EXPOSED = ["xres_tp", "xres_tn", "xres_tpg", "xres_tng", "xres_outap", "xres_outan", "xres_xota_vcmc"]
-GATES_PER_SIDE = 2  # M1 and M2 of ota_fc are two 5 um units each
 
 
 def probed(netlist):
@@ -34,8 +33,9 @@ def probed(netlist):
             words[2] = BREAKS[words[2]]
             line = " ".join(words)
         out.append(line)
-    if any(count != GATES_PER_SIDE for count in moved.values()):
-        sys.exit(f"stage1_loop: expected {GATES_PER_SIDE} gates on each top plate, found {moved}")
+    # the input pair's units (two 5 um units a side as drawn now): as many on each side, and some
+    if len(set(moved.values())) != 1 or not moved["xres_tp"]:
+        sys.exit(f"stage1_loop: the top plates drive unequal or no gates: {moved}")
     nets = set(re.findall(r"\S+", "\n".join(out)))
     if missing := [net for net in EXPOSED if net not in nets]:
         sys.exit(f"stage1_loop: nets not in the extracted netlist: {missing}")

@@ -18,7 +18,6 @@ proc lf::bx {x1 y1 x2 y2} {
     box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
 }
 proc lf::rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
-proc lf::erase {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; magic::erase $layer }
 
 # A wire of width w along a Manhattan path {x0 y0 x1 y1 ...}; each segment is a rectangle with square ends.
 proc lf::path {layer w pts} {
@@ -49,16 +48,7 @@ proc lf::via3 {x y} {
     rect metal4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
     rect via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
-proc lf::mcon {x y} {
-    set x [snap5 $x]; set y [snap5 $y]
-    rect locali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    rect metal1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
-    rect mcon   [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-}
-# stacks from metal1 up to metal2, 3, 4
-proc lf::via12 {x y} { via1 $x $y }
-proc lf::via123 {x y} { via1 $x $y; via2 $x $y }
-proc lf::via1234 {x y} { via1 $x $y; via2 $x $y; via3 $x $y; rect metal3 [expr {$x-0.35}] [expr {$y-0.35}] [expr {$x+0.35}] [expr {$y+0.35}] }
+# a stack from metal2 up to metal4
 proc lf::via23 {x y} { via2 $x $y; via3 $x $y }
 
 # Substrate tap row (p+ in the p substrate) or well tap row (n+ in an n-well) from x1 to x2 centred on y,
@@ -79,13 +69,10 @@ proc lf::taprow {kind x1 y x2 {rw 0.48}} {
     rect metal1 $x1 [expr {$y-$rw/2.0}] $x2 [expr {$y+$rw/2.0}]
 }
 
-# A MOS device from the kit's generator (sky130::sky130_fd_pr__TYPE_draw), no guard ring, one gate contact
-# row (gate = top or bot), placed with the generator cell's origin at (x, y). Records the pins of the device
-# as lf::pin(NAME,g) (gate pad centre, all fingers' gate pads joined on metal1) and lf::pin(NAME,k) for the
-# diffusion columns k = 0..nf from the left: {x ylo yhi} of the column's metal1.
-# The generated cell of a MOS device (kit generator, no guard ring, one gate-contact row: gate = top or bot)
-# and its geometry relative to the cell's origin: {cell bbox cols gates}; cols: {x ylo yhi} of each diffusion
-# column's metal1 from the left, gates: {x ylo yhi} of each finger's gate pad.
+# The generated cell of a MOS device (the kit's generator, sky130::sky130_fd_pr__TYPE_draw: no guard ring, one
+# row of gate contacts, gate = top or bot) and its geometry relative to the cell's origin: {cell bbox cols
+# gates}; cols: {x ylo yhi} of each diffusion column's metal1 from the left; gates: {x ylo yhi} of each
+# finger's gate pad. The columns are found where the generator puts them, one finger pitch apart.
 proc lf::mosgeom {type w l nf gate} {
     variable cache
     set key "$type/$w/$l/$nf/$gate"
@@ -157,19 +144,6 @@ proc lf::mosext {type w l nf gate} {
     return [list [lindex $col 1] [lindex $col 2] [lindex $g 1] [lindex $g 2]]
 }
 
-# Bounding box (um) of LAYER inside the box x1 y1 x2 y2 (um) of CELL, clipped to that box; {} if none.
-proc lf::probe {cell layer x1 y1 x2 y2} {
-    set here [cellname list self]
-    load $cell -silent
-    bx $x1 $y1 $x2 $y2
-    select clear
-    select area $layer
-    set bb [select bbox]
-    select clear
-    load $here -silent
-    if {[llength $bb] != 4 || [lindex $bb 0] == [lindex $bb 2]} { return {} }
-    return [lmap v $bb {um $v}]
-}
 
 # A MIM capacitor cell (cap_mim_m3_1, w x l) from the kit's generator and its geometry, um, relative to its
 # origin: {cell bbox plate strip}: plate = the top plate's metal4 (c0), strip = the bottom plate's metal4
@@ -335,15 +309,6 @@ proc lf::riser {x keya keyb} {
     m2v $x $trk($keya) $trk($keyb) $keya
     reach $keya $x
     reach $keyb $x
-}
-# a port on track KEY at x: via1 and a labelled metal2 pad
-proc lf::tport {key name x} {
-    variable trk
-    via1 $x $trk($key)
-    reach $key $x
-    port $name $x $trk($key)
-    variable segs
-    lappend segs [list $x [expr {$trk($key) - 0.2}] [expr {$trk($key) + 0.2}] [net $key] 0.2]
 }
 # draw every track (metal1, width w)
 proc lf::tracks {{w 0.2}} {
