@@ -6,6 +6,11 @@ nets xres_tp and xres_tn (the input pair's, and nothing else) moves to a new net
 two sides of each break, the OTA outputs and the CMFB node become ports. Then it runs the deck at the corner
 that signoff gives ($SIGNOFF_HEADER) in $SIGNOFF_DIR and passes on what ngspice prints. Exit 1 when the break
 is not where it should be or ngspice fails.
+
+With `signoff sim ... --schematic` the netlist is the schematic's hierarchy; then the same break is made at
+the OTA instance of fold_residue (its inputs TN TP become TNG TPG), and the nodes reach fold_stage1_probe's
+ports through new ports of ota_fc (VCMC), fold_residue and fold_stage1: the same bench on the schematic, for
+comparison.
 """
 import os
 import re
@@ -43,10 +48,30 @@ def probed(netlist):
     return "* fold_stage1 broken at its OTA's input gates by benches/stage1_loop.py\n" + "\n".join([head, *out, ".ends"]) + "\n"
 
 
+def probed_schematic(netlist):
+    """The schematic's hierarchy with the break at XOTA of fold_residue."""
+    text = netlist.replace("\n+", " ")
+    extra = "TP TN TPG TNG OUTAP OUTAN VCMC"
+    steps = [
+        (r"(?im)^(\.subckt\s+ota_fc\s.*)$", r"\1 VCMC"),
+        (r"(?im)^(\.subckt\s+fold_residue\s.*)$", rf"\1 {extra}"),
+        (r"(?im)^(XOTA\s+)TN\s+TP(\s.*\s)(ota_fc\s*)$", r"\1TNG TPG\2VCMC \3"),
+        (r"(?im)^\.subckt\s+fold_stage1(\s.*)$", rf".subckt fold_stage1_probe\1 {extra}"),
+        (r"(?im)^(XRES\s.*\s)(fold_residue\s*)$", rf"\1{extra} \2"),
+    ]
+    for pattern, replacement in steps:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            sys.exit(f"stage1_loop: the schematic has not one match of {pattern}")
+    return "* fold_stage1's schematic broken at its OTA's inputs by benches/stage1_loop.py\n" + text
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     probe = folder / "fold_stage1_probe.spice"
-    probe.write_text(probed(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    hierarchical = re.search(r"(?im)^\.subckt\s+fold_residue\s", netlist)
+    probe.write_text(probed_schematic(netlist) if hierarchical else probed(netlist))
     deck = (ROOT / "benches/stage1_loop.sp").read_text().split("\n", 1)[1]
     run = folder / "stage1_loop_run.sp"
     run.write_text("* stage1_loop at " + os.environ.get("SIGNOFF_CORNER", "?") + "\n"

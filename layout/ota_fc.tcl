@@ -103,7 +103,7 @@ set xN3end $x
 
 # ---------------------------------------------------------------- channel M
 set y [expr {$yN3 + $gyhi3 + 0.45}]
-set chM {PHS PHA PRESET OUTP OUTN AP AN BP BN VCMC.m IBIAS.m VCM VCN.m VCP.m PHSB PHAB PRESETB}
+set chM {PHS PHA PRESET OUTP VCM OUTN AP AN BP BN VCMC.m IBIAS.m VCN.m VCP.m PHSB PHAB PRESETB}
 foreach k $chM { lf::track $k $y; set y [expr {$y + $tp}] }
 set ytopM [expr {$y - $tp}]
 
