@@ -224,6 +224,17 @@ proc lf::portxy {cell name} {
     load $here -silent
     return [list [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]]
 }
+# The box of a labelled port of a subcell (a rail's label covers the whole rail): {x1 y1 x2 y2}
+proc lf::portbox {cell name} {
+    set here [cellname list self]
+    load $cell -silent
+    select top cell
+    select clear
+    findlabel $name
+    set b [lmap v [box values] {um $v}]
+    load $here -silent
+    return $b
+}
 
 proc lf::finish {cell dir} {
     select top cell

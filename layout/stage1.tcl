@@ -29,22 +29,9 @@ lf::spine VSS -45.0
 lf::spine VDD -48.0
 
 # a leaf's metal1 rail (label RAIL of instance I) to the VDD or VSS spine, from 0.3 um inside its left end
-proc railstub {i rail} {
-    foreach {x1 y1 x2 y2} [lf::ibox $i] break
-    foreach {px py} [lf::ipin $i $rail] break
-    set x [expr {$lf::org($i) eq "" ? 0 : [lindex [railx $i $rail] 0]}]
-    lf::via1 $x $py
-    lf::stub $rail $x $py
-}
-# the left end of a rail: leaves' rails start at known offsets from their origin
 proc railx {i rail} {
     foreach {cell x y} $lf::org($i) break
-    switch $cell {
-        comparator_s1 { return [expr {$x - 3.2}] }
-        ota_fc { return [expr {$x - 2.7}] }
-        bit_driver { return [expr {$x - 1.2}] }
-        default { return [expr {$x - 1.1}] }
-    }
+    return [expr {$x + [lindex [lf::portbox $cell $rail] 0] + 0.3}]
 }
 proc rail {i net} {
     foreach {px py} [lf::ipin $i $net] break
@@ -223,7 +210,6 @@ foreach k {VSS.d VSS.e VSS.f} {
     lf::breach $k [lindex $lf::bx(TN.d) 1]
     lf::tospine $k
 }
-set ytopF $y2
 
 # ---------------------------------------------------------------- draw, label the ports on their spines, check
 # a port that meets its spine only once still gets a spine 2 um long, for its label
@@ -232,7 +218,6 @@ foreach n [array names lf::spy] {
     if {$b - $a < 2.0} { lf::sreach $n [expr {$a + 2.0}] }
 }
 lf::wires
-set ytopAll [expr {$ytopF + 1.0}]
 foreach n {INP INN OUTP OUTN VCM VREFP VREFN PHS PHSB PHSE PHSEB PHA PHAB PRESET PRESETB IBOTA IBCMP Q QB VDD VSS} {
     set x $lf::spx($n)
     foreach {a b} $lf::spy($n) break
