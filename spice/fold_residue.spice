@@ -1,4 +1,6 @@
 * fold_residue: the part of a Laufold folding stage after its input switches, shared by stage 1 and stages 2-5.
+* It has no estimated wire loads: stage 1 is drawn (its extracted netlist has the real ones), and fold_stage
+* puts the estimates of the undrawn stages 2-5 on the nodes that it brings out (TP TN OUTAP OUTAN).
 *
 * Flip-around residue amplifier, fully differential, Cs = Cf = 100 fF (cap_mim_m3_1, 7 x 7 um) per side.
 *   sample phase (PHS, PHSE): the bottom plates BSP/BFP (BSN/BFN) follow the stage input through the input
@@ -10,7 +12,6 @@
 *     outside the feedback loop.
 * The MIM's top plate (c0, capm) faces the OTA input, where its smaller parasitic costs less feedback factor;
 * the bottom plate (c1, met3) is the switched node.
-* Estimated wire loads are named XCW_* (kit MIM capacitors to VSS); drawing replaces them.
 *
 * Ports: BSP BFP BSN BFN   bottom plates of Cs and Cf, P and N side (driven by the input switches)
 *        OUTP OUTN         residue to the next stage (after the crossbar)
@@ -21,8 +22,10 @@
 *        PRESET PRESETB    power-down preset of the OTA (outputs and CMFB to their operating point)
 *        IBOTA             bias current into the OTA
 *        Q QB              the stage's decision from its comparator
+*        TP TN             top plates, the OTA's inputs (brought out for the undrawn stages' wire loads)
+*        OUTAP OUTAN       the OTA's outputs, before the crossbar (likewise)
 .subckt fold_residue BSP BFP BSN BFN OUTP OUTN VCM VREFP VREFN PHSE PHSEB PHS PHSB PHA PHAB
-+ PRESET PRESETB IBOTA Q QB VDD VSS
++ PRESET PRESETB IBOTA Q QB TP TN OUTAP OUTAN VDD VSS
 
 * sampling capacitors: 100 fF each, large enough for kT/C (0.2 mV rms) and 0.07 % MIM matching at 7 x 7 um
 XCSP TP BSP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
@@ -57,11 +60,4 @@ XXNN OUTAN OUTN XS XSB VDD VSS tgate_s
 XXPN OUTAP OUTN XC XCB VDD VSS tgate_s
 XXNP OUTAN OUTP XC XCB VDD VSS tgate_s
 
-* estimated wire loads (drawing replaces them): top plates about 9 fF, OTA outputs and residue wires 20 fF
-XCWTP TP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-XCWTN TN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-XCWAP OUTAP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
-XCWAN OUTAN VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
-XCWOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
-XCWON OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 .ends fold_residue

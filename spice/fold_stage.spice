@@ -19,7 +19,17 @@ XSINS INN BSN PHS PHSB VDD VSS tgate_s
 XSINF INN BFN PHS PHSB VDD VSS tgate_s
 
 XRES BSP BFP BSN BFN OUTP OUTN VCM VREFP VREFN PHSE PHSEB PHS PHSB PHA PHAB PRESET PRESETB IBOTA Q QB
-+ VDD VSS fold_residue
++ TP TN OUTAP OUTAN VDD VSS fold_residue
+
+* estimated wire loads of an undrawn stage (drawing replaces them; stage 1's extraction gave 36 fF on each top
+* plate and 50 fF on each OTA output, which these under-estimate): top plates about 9 fF, OTA outputs and
+* residue wires 20 fF, as kit MIM capacitors to VSS
+XCWTP TP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+XCWTN TN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+XCWAP OUTAP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+XCWAN OUTAN VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+XCWOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+XCWON OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 
 * comparator: s_k = (x_k > 0), decided as PHSE falls
 XCMP INP INN PHSEB Q QB IBCMP VDD VSS comparator

@@ -18,7 +18,7 @@ XSINS INN BSN PHS PHSB VDD VSS tgate_in1
 XSINF INN BFN PHS PHSB VDD VSS tgate_in1
 
 XRES BSP BFP BSN BFN OUTP OUTN VCM VREFP VREFN PHSE PHSEB PHS PHSB PHA PHAB PRESET PRESETB IBOTA Q QB
-+ VDD VSS fold_residue
++ TP TN OUTAP OUTAN VDD VSS fold_residue
 
 * replica of the sampling RC in front of the comparator (DR5): same switch, same 100 fF to VCM
 XRRP INP CRP VDD VSS VDD VSS tgate_in1
