@@ -41,13 +41,13 @@ XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufol
 .ic v(xdut.xs3.bsp)={vfloat*vdd} v(xdut.xs3.bfp)={vfloat*vdd} v(xdut.xs3.bsn)={vfloat*vdd} v(xdut.xs3.bfn)={vfloat*vdd}
 .ic v(xdut.xs4.bsp)={vfloat*vdd} v(xdut.xs4.bfp)={vfloat*vdd} v(xdut.xs4.bsn)={vfloat*vdd} v(xdut.xs4.bfn)={vfloat*vdd}
 .ic v(xdut.xs5.bsp)={vfloat*vdd} v(xdut.xs5.bfp)={vfloat*vdd} v(xdut.xs5.bsn)={vfloat*vdd} v(xdut.xs5.bfn)={vfloat*vdd}
-.ic v(xdut.xs1.xres.tp)={vfloat*vdd} v(xdut.xs1.xres.tn)={vfloat*vdd} v(xdut.xs2.xres.tp)={vfloat*vdd} v(xdut.xs2.xres.tn)={vfloat*vdd}
-.ic v(xdut.xs3.xres.tp)={vfloat*vdd} v(xdut.xs3.xres.tn)={vfloat*vdd} v(xdut.xs4.xres.tp)={vfloat*vdd} v(xdut.xs4.xres.tn)={vfloat*vdd}
-.ic v(xdut.xs5.xres.tp)={vfloat*vdd} v(xdut.xs5.xres.tn)={vfloat*vdd}
-.ic v(xdut.xs1.xres.outap)={vfloat*vdd} v(xdut.xs1.xres.outan)={vfloat*vdd} v(xdut.xs2.xres.outap)={vfloat*vdd}
-.ic v(xdut.xs2.xres.outan)={vfloat*vdd} v(xdut.xs3.xres.outap)={vfloat*vdd} v(xdut.xs3.xres.outan)={vfloat*vdd}
-.ic v(xdut.xs4.xres.outap)={vfloat*vdd} v(xdut.xs4.xres.outan)={vfloat*vdd} v(xdut.xs5.xres.outap)={vfloat*vdd}
-.ic v(xdut.xs5.xres.outan)={vfloat*vdd}
+.ic v(xdut.xs1.tp)={vfloat*vdd} v(xdut.xs1.tn)={vfloat*vdd} v(xdut.xs2.tp)={vfloat*vdd} v(xdut.xs2.tn)={vfloat*vdd}
+.ic v(xdut.xs3.tp)={vfloat*vdd} v(xdut.xs3.tn)={vfloat*vdd} v(xdut.xs4.tp)={vfloat*vdd} v(xdut.xs4.tn)={vfloat*vdd}
+.ic v(xdut.xs5.tp)={vfloat*vdd} v(xdut.xs5.tn)={vfloat*vdd}
+.ic v(xdut.xs1.outap)={vfloat*vdd} v(xdut.xs1.outan)={vfloat*vdd} v(xdut.xs2.outap)={vfloat*vdd}
+.ic v(xdut.xs2.outan)={vfloat*vdd} v(xdut.xs3.outap)={vfloat*vdd} v(xdut.xs3.outan)={vfloat*vdd}
+.ic v(xdut.xs4.outap)={vfloat*vdd} v(xdut.xs4.outan)={vfloat*vdd} v(xdut.xs5.outap)={vfloat*vdd}
+.ic v(xdut.xs5.outan)={vfloat*vdd}
 
 .option klu
 .control
