@@ -42,9 +42,10 @@ XCMP HP HN PHSE PHSEB PHA Q QB IBCMP VDD VSS comparator_s1
 * (R_in1/2), then one tgate_s (R_s) switched by PHSE like the top-plate switch, so it also opens at the same
 * instant, at the same level (VCM at a zero crossing) and with the same device. It holds 2 C = 206 fF: the
 * comparator's input pair (130 to 155 fF at a zero crossing over the corners, from the replica's lag) and a
-* 5.5 x 5.5 um MIM (65 fF). The decision then agrees with the sampled charge to 0.1 mV at tt and 0.3 mV at
-* ss_cold on a 0.39 V/us input (the cmp bench, slew_err_mv). The hold capacitors go to VCM, as the sampling
-* capacitors' top plates do while they track.
+* 5.5 x 5.5 um MIM (65 fF). On a 0.39 V/us input after a full-scale decision of the other sign, the decision
+* then agrees with the sampled charge within 0.35 mV at tt and 1.0 mV at ss_cold beyond the comparator's
+* offset, worst of 30 mismatch samples (the cmp bench, slew_err_mv). The hold capacitors go to VCM, as the
+* sampling capacitors' top plates do while they track.
 * Ports: INP INN     the stage's input
 *        HP HN       the held copy, into the comparator
 *        PHSE PHSEB  early sample phase: tracks while high, holds from its fall
