@@ -34,7 +34,7 @@ cmp: comparator_s1 behind stage 1's sample-and-hold, and comparator: offsets, de
 * 4. PD = 1 (no bias current): leakage of each comparator, ileak_na.
 * measure_failures counts measures that did not run and decisions left undecided; each figure that depends
 * on one is printed as 999 so that it cannot pass.
-.include ../spice/fold_stage1.spice
+.include ../spice/fold_s1_hold.spice
 
 .param pv=3.141592653589793
 .param vcm=0.9 rsrc=2k pdv=0

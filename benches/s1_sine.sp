@@ -18,6 +18,7 @@ s1_sine: stage 1 alone on a near-Nyquist sine, its decisions against its sampled
 * instead, which includes the sampler's own delay), xs_min_abs_mv (the closest sample to zero) and
 * worst_mv (the largest |x_s| of a disagreeing decision, 0 if none).
 .include ../spice/fold_residue.spice
+.include ../spice/fold_s1_hold.spice
 .include ../spice/fold_stage1.spice
 
 .param pv=3.141592653589793
