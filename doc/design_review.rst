@@ -1,0 +1,171 @@
+=====================
+Laufold review table
+=====================
+
+One row for each finding of the design reviews: DR1 to DR8 (the plan's review), SR1 and SR2 (the plan's
+second review), RV1 to RV8 (the review of the first cut on transistors). Each row gives the failing case, its
+severity, the fix or the reason for none, the test or run that answers it, and its status. Status words:
+*answered* (the test exists and passed in the run named), *built, not yet run at every corner*, *open* (with
+what is missing), *waits for* (the part it needs is not built). Runs are named by their command and date; the
+figures of the whole table come from the runs listed in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 18 6 22 18 12
+
+   * - finding
+     - failing case
+     - what fails
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - DR1
+     - PD released just after the CLK edge that would capture it
+     - wake-up over 24 us
+     - serious
+     - the release is captured on whichever CLK edge comes first; the first stage-1 sample after it is counted
+     - the sequencer's Icarus bench sweeps the release over one period in 50 ns steps, RTL and gate netlist
+       (`make logic`); the wake bench on transistors at the worst phase (3.05 us after CLK rising) and at 1.05
+       and 2.05 us, one run for each wake_case
+     - answered in the logic bench (worst 22.95 us RTL, 23.00 us gates, with the 3 us bias allowance); wake on
+       transistors: see the README (six cases a corner)
+   * - DR2
+     - every floating node at 0 V or at VDD before PD falls
+     - CMFB charge lost in power-down; the clock generator cannot park
+     - serious
+     - `noc_clkgen` has EN: EN = 0 parks the phases and raises PRESET, which ties the OTA outputs to VCM and its
+       CMFB capacitors to their operating charge
+     - noc bench (parking, every corner and the crossings); wake bench from floating nodes at either rail
+     - answered (noc bench); wake: see the README
+   * - DR3
+     - a supply ramp with PD held low
+     - no power-on reset: VALID on codes taken while the bias starts
+     - serious
+     - `bias_cgm` gives BIAS_OK; PD or not BIAS_OK resets the sequencer
+     - the sequencer's bench forces its terminal count at power-up (RTL and gates); the poweron bench ramps the
+       supply over 20 us with PD low on the transistor converter
+     - answered: logic bench 0 failures; poweron at tt: BIAS_OK at 13.3 us, VALID first high at 30.5 us, with
+       the first counted sample's code (`signoff sim ... poweron --corner tt`, 2026-12-22)
+   * - DR4
+     - every mismatch seed must hold, not the average
+     - mid-code DNL budgeted at one sigma
+     - serious
+     - mid-code offset budget sigma(c1 + o1 + (c2 + o2)/2 + ...) <= 2.0 mV
+     - the model over 100 further seeds at tt, sigma of DNL at codes 31 and 32
+     - waits for the model
+   * - DR5
+     - a full-scale near-Nyquist sine at ss_cold
+     - stage-1 sampler and comparator see different inputs
+     - serious
+     - stage-1 input switches `tgate_in1` (time constant 1.9 ns at ss_cold); the comparator decides on a replica
+       sample-and-hold frozen at the sampling instant through the same resistance and capacitance (RV1)
+     - tgate bench; cmp bench's slewing case; sine bench at every corner
+     - answered with RV1
+   * - DR6
+     - the in-loop switches' R_on at ss_cold
+     - switches inside the amplify loop eat the phase margin
+     - serious
+     - in-loop switches `tgate_loop`, R_on at most 47.5 kohm at ss_cold (plan: 150 kohm)
+     - tgate bench; ota bench with the transistor switches in the amplify state; stage 1's loop on its
+       extracted netlist (signoff/stage1.toml)
+     - answered: lowest phase margin 83.9 deg on the schematic, 86.95 deg extracted
+   * - DR7
+     - ff, 85 C, CLK running
+     - power-down current of the sequencer
+     - serious
+     - only the two capture flip-flops and the clock-gate latch see CLK in reset; 21 flip-flops
+     - pd bench at ff_hot with CLK toggling, the gate netlist on the kit's cell transistors
+     - answered: 183 nA at ff_hot (`signoff sim ... pd --corner ff_hot`, 2026-12-22)
+   * - DR8
+     - the full ramp at every corner on one core
+     - simulation time unproven
+     - serious
+     - each bench timed; KLU; each bench's wall time in the CI log
+     - `scripts/bench_times.py` in `.ci/run`
+     - open with RV7
+   * - SR1
+     - model_gain and model_thresholds read from the fit
+     - the model-agreement rows compare the fitted parameters with themselves
+     - serious
+     - the model bench runs the SystemVerilog model itself and measures gain and thresholds from its outputs, on
+       inputs outside the fit
+     - model bench
+     - waits for the model
+   * - SR2
+     - stage 5 loaded by the sixth comparator alone
+     - the phase-margin row can miss the lightest load
+     - serious
+     - the ota bench runs one loop for each load and reports the lowest margin
+     - ota bench (stage 1, stages 2-4, stage 5, stage 5 at the swing)
+     - answered: stage 5's is the lowest, 83.9 deg (ss_cold)
+   * - RV1
+     - tt, a coherent sine near fs/2 at -0.5 dBFS
+     - samples a few hundred ns after a zero crossing come out 6 to 50 codes wrong: stage 1's comparator
+       decided the sign the input had 0.1 to 0.3 us earlier (16.4 dB at tt on the first cut)
+     - serious
+     - `fold_s1_hold`, a replica sample-and-hold that freezes at the sampling instant with the sampled charge;
+       `comparator_s1`'s preamplifier is reset while the stage tracks and amplifies the held value, and latches
+       when the amplify phase starts, after the early lead and the non-overlap (58 ns or more)
+     - cmp bench's slewing case (slew_err_mv: the decision against the sampled charge after a full-scale
+       decision of the other sign, at 0.39 V/us); sine bench at every corner (row sine_sndr)
+     - answered on the schematic: slew_err_mv at most 0.97 mV over 30 samples at four corners; sine 34.8 to
+       37.7 dB at four corners (README); on the redrawn stage 1: see the README
+   * - RV2
+     - ss_cold and ss_hot, any deck with the core
+     - every converter bench stopped at time zero
+     - serious
+     - the clock generator's 0.42/20 starving NMOS (a fatal ss model bin) became two 0.42/8 with a 5 x 5 um MOS
+       capacitor; non-overlap 58 to 99 ns at the four corners (it was 17 to 19 ns)
+     - noc bench at every corner; every converter bench at ss
+     - answered
+   * - RV3
+     - the wake deck on the gate-level sequencer
+     - no transistor figure for wake-up
+     - serious
+     - the wake deck co-simulates the RTL, one run for each wake_case; the gate netlist passes the sequencer's own
+       bench in Icarus on the kit's cell models (`make logic` prints the failures of both); what made the first
+       wake runs see D change at CLKG rising was not found (Laufold design failures, item 13)
+     - wake bench (row wake_time); logic bench (failures_rtl, failures_gates)
+     - answered; the cause of the first wake runs' wrong edge is open
+   * - RV4
+     - `res_xhigh_po` in `bias_cgm`
+     - the bias resistor had no temperature coefficient in simulation
+     - serious
+     - `res_high_po_0p35`, 235 um (236 kohm at tt)
+     - bias bench at every corner (row bias_startup) and the crossings; power, powered-down and wake rows re-run
+     - answered: start-up 1.87 to 2.26 us at four corners
+   * - RV5
+     - ideal bench sources
+     - input, references and VCM from ideal sources; bridges with no load
+     - serious
+     - 1 kohm source impedance on each input side; 20 ohm of pad and wiring on VREFP, VREFN and VCM with only the
+       macro's own decoupling; CLK from a kit inverter; each Q loads an hd buf_1 input; CLKG and EN come from an hd
+       buf_4 and buf_2; decks load no models and no netlists by path
+     - every converter bench (`benches/inc/references.inc`, `benches/inc/cosim.inc`)
+     - built; read at the next review
+   * - RV6
+     - the new locked rows
+     - start-up, common-mode stability and a typical-only main row were missing
+     - serious
+     - `ota_fc_core` keeps VCMC and VCMG as ports, which `ota_fc` joins, so the ota bench breaks the common-mode
+       loop there with Tian's double injection and no probe sits in the product's cell; the bias bench's
+       t_settle_us is the start-up
+     - ota bench (pm_cm_deg), bias bench (t_settle_us), the ramp rows at tt
+     - answered: common-mode margin 87.5 to 88.1 deg at four corners
+   * - RV7
+     - the ramp took 21 min a corner in CI; a 2-core machine
+     - CI over its budget
+     - serious
+     - `.option xtrtol=7` only where the same record gives the same codes at trtol 1 and 7: see the README and
+       Laufold design failures for what was compared
+     - each bench's wall time in the CI log
+     - open: see the README (CI wall time)
+   * - RV8
+     - only a missing code (DNL -1) was tested
+     - the DNL test could not see a factor of 2
+     - minor
+     - a known answer with a code twice as wide (DNL +1.0) and its half-width neighbours (-0.5); wake's pick of
+       the worst is gone, as signoff judges each wake_case on its own
+     - `tests/test_measure.py::test_dnl_sees_a_code_twice_as_wide`
+     - answered: pytest passes
