@@ -368,6 +368,29 @@ proc lf::freex {x0 avoid gap} {
     }
 }
 
+# the first x at or right of x0 where a metal2 vertical of NET from y1 to y2 keeps the rule's distance from
+# every vertical of another net recorded so far (the rule of lf::check)
+proc lf::freev {x0 y1 y2 net} {
+    variable segs
+    set lo [expr {min($y1,$y2) - 0.16}]; set hi [expr {max($y1,$y2) + 0.16}]
+    set x [snap5 $x0]
+    while 1 {
+        set ok 1
+        foreach s $segs {
+            foreach {xs s1 s2 ns} $s break
+            if {$ns eq $net && abs($x - $xs) < 0.01} continue
+            set hs [expr {[llength $s] > 4 ? [lindex $s 4] : 0.13}]
+            if {abs($x - $xs) < 0.13 + $hs + 0.14 && $lo < $s2 + 0.14 && $s1 < $hi + 0.14} {
+                set ok 0; set x [snap5 [expr {$xs + 0.13 + $hs + 0.145}]]; break
+            }
+        }
+        if {$ok} { return $x }
+    }
+}
+
+# 1 when a metal2 vertical of NET at x from y1 to y2 keeps the rule's distance from every recorded vertical
+proc lf::isfree {x y1 y2 net} { return [expr {[freev $x $y1 $y2 $net] == [snap5 $x]}] }
+
 # A row of devices. devs: {name type w l gate x} each; the row is aligned on y with its diffusion columns'
 # bottoms (edge = bot) or tops (top), or its gate pads' bottoms (gbot) or tops (gtop). Returns the row's extent {ylo yhi} (metal1 of columns
 # and gate pads).
@@ -388,6 +411,75 @@ proc lf::row {edge y devs} {
     }
     return [list $lo $hi]
 }
+# The extent {ylo yhi} that lf::row or lf::autorow gives a row of devs ({name type w l gate ...} each), unplaced
+proc lf::rowext {edge y devs} {
+    set lo 1e9; set hi -1e9
+    foreach d $devs {
+        foreach {name type w l gate} $d break
+        foreach {ylo yhi gylo gyhi} [mosext $type $w $l 1 $gate] break
+        switch $edge {
+            bot { set y0 [expr {$y - $ylo}] }
+            top { set y0 [expr {$y - $yhi}] }
+            gbot { set y0 [expr {$y - $gylo}] }
+            gtop { set y0 [expr {$y - $gyhi}] }
+        }
+        set lo [expr {min($lo, $y0 + min($ylo, $gylo))}]
+        set hi [expr {max($hi, $y0 + max($yhi, $gyhi))}]
+    }
+    return [list $lo $hi]
+}
+
+# A row placed from left to right, each device at the first x at or after its wish (and clear of the one
+# before by gap) where its metal2 verticals to their tracks keep clear of every vertical drawn so far; then
+# connected at once (lf::connect). devs: {name type w l gate xwish col0 col1 gatekey dx} each. The tracks
+# must be set. Returns the row's extent {ylo yhi}.
+proc lf::autorow {edge y devs {gap 0.3}} {
+    variable trk
+    set lo 1e9; set hi -1e9; set xprev -1e9
+    foreach d $devs {
+        foreach {name type w l gate xw a b g dx} $d break
+        if {$dx eq ""} { set dx 0 }
+        foreach {c bb cols gates} [mosgeom $type $w $l 1 $gate] break
+        foreach {ylo yhi gylo gyhi} [mosext $type $w $l 1 $gate] break
+        switch $edge {
+            bot { set y0 [expr {$y - $ylo}] }
+            top { set y0 [expr {$y - $yhi}] }
+            gbot { set y0 [expr {$y - $gylo}] }
+            gtop { set y0 [expr {$y - $gyhi}] }
+        }
+        # the verticals relative to the origin: {dx y1 y2 net}
+        set vs {}
+        foreach k {0 1} t [list $a $b] {
+            if {$t eq "-" || [string match rail:* $t]} continue
+            foreach {cx cylo cyhi} [lindex $cols $k] break
+            set yt $trk($t)
+            set yv [expr {$yt > $y0 + $cyhi ? $y0 + $cyhi - 0.13 : $y0 + $cylo + 0.13}]
+            lappend vs [list $cx $yv $yt [net $t]]
+        }
+        if {$g ne "-"} {
+            set gg [lindex $gates 0]
+            lappend vs [list $dx [expr {$y0 + ([lindex $gg 1] + [lindex $gg 2]) / 2.0}] $trk($g) [net $g]]
+        }
+        set x [snap5 [expr {max($xw, $xprev + $gap - [lindex $bb 0])}]]
+        while 1 {
+            set ok 1
+            foreach v $vs {
+                foreach {vx v1 v2 vn} $v break
+                if {![isfree [expr {$x + $vx}] $v1 $v2 $vn]} { set ok 0; break }
+            }
+            if {$ok} break
+            set x [snap5 [expr {$x + 0.05}]]
+            if {$x > $xw + 40} { error "lf::autorow: no place for $name after x = $xw" }
+        }
+        mos $name $type $w $l 1 $gate $x $y0
+        connect [list [list $name $a $b $g $dx]]
+        set xprev [expr {$x + [lindex $bb 2]}]
+        set lo [expr {min($lo, $y0 + min($ylo, $gylo))}]
+        set hi [expr {max($hi, $y0 + max($yhi, $gyhi))}]
+    }
+    return [list $lo $hi]
+}
+
 # Connect devices: conns is {dev col0 col1 gate dx} each; a terminal is a track key, "rail:Y" for a metal1
 # stub to the rail at Y, or "-" for a connection made elsewhere. dx moves the gate's via sideways.
 proc lf::connect {conns} {

@@ -1,9 +1,9 @@
 # fold_stage1: places the drawn leaves of stage 1 and wires them (fold_stage1 with its fold_residue, flat).
 # Run after the leaf scripts (make stage1 does). Writes LAYOUT_OUT/fold_stage1.mag and fold_stage1.gds.
 #
-# Floorplan, bottom to top, every block's left edge near x = 0:
-#   comparator_s1 | row R1: replica switches XRRP XRRN, replica capacitors XCRP XCRN | channel B | bit_driver |
-#   ota_fc | channel C | the switch row: XSIPS XSIPF XSRPP XSRPN XSFP XSTP, their mirror image XSTN XSFN XSRNP
+# Floorplan, bottom to top, every block's left edge near x = 0 but the hold network's:
+#   channel K | the hold network (fold_s1_hold): its switch row XRAP XRBP XRHP XRAN XRBN XRHN and its MIMs XCHP
+#   XCHN, under the comparator's input pair | comparator_s1 | bit_driver | ota_fc | channel C | the switch row: XSIPS XSIPF XSRPP XSRPN XSFP XSTP, their mirror image XSTN XSFN XSRNP
 #   XSRNN XSINF XSINS, then the crossbar XXPP XXNN XXPN XXNP and the output short XSSH | channel D | cap_s1
 #   (CSP CFP CSN CFN in common centroid with dummies; all its exits on its bottom edge).
 # Wiring: metal3 horizontal, metal4 vertical, over the leaves (which use metal1 and metal2 only, except the
@@ -13,7 +13,8 @@
 # on metal4. The loop's own nodes stay short and local: the capacitor nodes (TP TN BSP BFP BSN BFN) in channel
 # D, the OTA outputs (OUTAP OUTAN) in channel C, and the OTA's inputs and outputs run straight down its comb on
 # metal4 (TP to INN, TN to INP, as the schematic has it). P and N sides are mirror images about the array's
-# centre line down to channel D.
+# centre line down to channel D. The held nodes HP HN are each one straight metal4 line from the hold switch
+# through its MIM to the comparator's input, away from every clock line (see the hold network below).
 source [file join [file dirname [info script]] lib.tcl]
 
 set cell fold_stage1
@@ -21,7 +22,7 @@ lf::start $cell
 lf::reset
 
 # ---------------------------------------------------------------- spines
-set spnets {INP INN CRP CRN OUTP OUTN VCM VREFP VREFN PHS PHSB PHSE PHSEB PHA PHAB PRESET PRESETB IBOTA IBCMP
+set spnets {INP INN OUTP OUTN VCM VREFP VREFN PHS PHSB PHSE PHSEB PHA PHAB PRESET PRESETB IBOTA IBCMP
             Q QB SP SPB SN SNB XS XSB XC XCB}
 set i 0
 foreach n $spnets { lf::spine $n [expr {-17.0 - 0.8 * $i}]; incr i }
@@ -87,42 +88,79 @@ proc chan {y0 keys} {
     return [expr {$y - 0.8}]
 }
 
-# ---------------------------------------------------------------- comparator
-lf::inst comparator_s1 XCMP 0 0
-combs XCMP {INP CRP INN CRN IBIAS IBCMP LAT PHSEB Q Q QB QB}
-rail XCMP VSS; rail XCMP VDD
-set ytop [lindex [lf::ibox XCMP] 3]
+# ---------------------------------------------------------------- hold network (fold_s1_hold), under the comparator
+# Channel K at the bottom edge: the hold network's buses from the spines (PHSEB PHSE INN INP) and its local
+# nodes RP RN (one track, apart in x). Above it the row of switches, each side's two tgate_in1 and its tgate_s
+# (P side XRAP XRBP XRHP, then the N side XRAN XRBN XRHN, the same cells 8.4 um further right), and above the
+# switches the two hold MIMs. All the switches' pins but the held outputs drop into channel K; each held node
+# (HP, HN) is one straight metal4 line from its tgate_s up through its MIM's top plate to the comparator's
+# input port, the two lines 8.4 um apart and alike. No clock line crosses or runs beside them above the
+# switch row; below it the phases stay in channel K, under the switches.
+set ybK 0.0
+chan $ybK {PHSEB.k PHSE.k INN.k INP.k RP.k}
+lf::bus RN.k $lf::bus(RP.k)
+set yH [expr {$lf::bus(RP.k) + 0.8}]
+# the comparator's input ports fix the switches' x: XRHP's B pin under INP
+foreach {cpx cpy} [lf::portxy comparator_s1 INP] break
+set g [expr {$cpx - 5.6 - [lindex [lf::portxy tgate_s B] 0]}]
+set hrow {XRAP tgate_in1 XRBP tgate_in1 XRHP tgate_s XRAN tgate_in1 XRBN tgate_in1 XRHN tgate_s}
+set cells {}; set k 0
+foreach {n c} $hrow { lappend cells [list $n $c [expr {$g + 2.8 * $k}]]; incr k }
+set ytopH [tgrow $yH $cells]
+vddjoin XRBP XRHP; vddjoin XRHP XRAN; vddjoin XRBN XRHN
+rail XRAP VSS; rail XRAP VDD
+foreach i {XRAP XRBP XRAN XRBN} { torail $i EN VDD; torail $i ENB VSS }
+drops {XRAP A INP.k  XRAP B RP.k  XRBP A INP.k  XRBP B RP.k  XRHP A RP.k  XRHP EN PHSE.k  XRHP ENB PHSEB.k
+       XRAN A INN.k  XRAN B RN.k  XRBN A INN.k  XRBN B RN.k  XRHN A RN.k  XRHN EN PHSE.k  XRHN ENB PHSEB.k}
+foreach k {PHSEB.k PHSE.k INN.k INP.k} { lf::tospine $k }
+# the hold MIMs (top plate HP, HN; bottom plate VCM); bottom plates joined across the gap between them on
+# metal3 and taken to the VCM spine on metal3 at the left
+set wm 5.5
+foreach {c bb plate strip} [lf::capgeom $wm $wm] break
+foreach {bx1 by1 bx2 by2} $bb break
+# the top plates 1.34 um (capm.11) clear of the switches' metal3 pads on their VDD rail
+set ycm [expr {$ytopH + 1.0 - $by1}]
+set mim {}
+# Each MIM is centred on its held line; the N side's is mirrored, so that the bottom plates' strips face each
+# other across the gap and each top plate is 2.7 um from the other's bottom plate (capm.11 asks 1.34 um;
+# two unmirrored units 8.4 um apart would leave 1.24 um).
+foreach {n sw flip} {XCHP XRHP 0 XCHN XRHN 1} {
+    foreach {hx hy} [lf::ipin $sw B] break
+    set xm $hx
+    lf::mim $n $wm $wm $xm $ycm $flip
+    lf::obst metal3 VCM [expr {$xm + $bx1}] [expr {$ycm + $by1}] [expr {$xm + $bx2}] [expr {$ycm + $by2}]
+    set held [expr {$n eq "XCHP" ? "HP" : "HN"}]
+    foreach {x1 y1 x2 y2} $lf::pin($n,top) break
+    lf::obst metal4 $held $x1 $y1 $x2 $y2
+    foreach {x1 y1 x2 y2} $lf::pin($n,bot) break
+    lf::obst metal4 VCM $x1 $y1 $x2 $y2
+    lappend mim $xm
+    set hold($held) [list $hx $hy]
+}
+foreach {xm1 xm2} $mim break
+# (from centre to centre: metal3 that ends beside a top plate is unrelated metal3 to Magic, capm.11)
+lf::rect metal3 $xm1 [expr {$ycm - 2.0}] $xm2 [expr {$ycm + 2.0}]
+lf::h3 VCM $ycm $lf::spx(VCM) [expr {$xm1 + $bx1 + 0.5}]
+lf::v34 VCM $lf::spx(VCM) $ycm
+lf::sreach VCM $ycm
+set ytop [expr {$ycm + $by2}]
 
-# ---------------------------------------------------------------- row R1: replica switches and capacitors
-set yR1 [expr {$ytop + 2.5}]
-set ytop [tgrow $yR1 {{XRRP tgate_in1 1.4} {XRRN tgate_in1 4.2}}]
-rail XRRP VSS; rail XRRP VDD
-torail XRRP EN VDD; torail XRRP ENB VSS
-torail XRRN EN VDD; torail XRRN ENB VSS
-set ycr [expr {$yR1 + 3.3}]
-foreach {n xc} {XCRP 12.0 XCRN 24.0} {
-    lf::mim $n 7 7 $xc $ycr
-    lf::obst metal3 OBST [expr {$xc - 5.8}] [expr {$ycr - 5.1}] [expr {$xc + 5.8}] [expr {$ycr + 5.1}]
+# ---------------------------------------------------------------- comparator
+lf::inst comparator_s1 XCMP 0 [expr {$ytop + 1.3 - [lindex [lf::portbox comparator_s1 VSS] 1]}]
+combs XCMP {IBIAS IBCMP LAT PHA RST PHSE RSTB PHSEB Q Q QB QB}
+rail XCMP VSS; rail XCMP VDD
+# the held lines: from each tgate_s's B pin straight up through its MIM to the comparator's input. Their
+# wiring, as `make stage1` extracts it, adds 8.6 fF (HP) and 9.1 fF (HN) to VSS and VCM, mostly the
+# comparator's channel H and the MIM plates' edges: under the 10 fF for which fold_s1_hold's MIM would shrink.
+foreach {held pin} {HP INP HN INN} {
+    foreach {hx hy} $hold($held) break
+    foreach {px py} [lf::ipin XCMP $pin] break
+    if {abs($px - $hx) > 0.001} { error "$held: the hold switch at x = $hx, the comparator's $pin at $px" }
+    lf::up4 $held $hx $hy
+    lf::v4 $held $hx $hy $py 0.3
+    lf::up4 $held $px $py
 }
-set y0B [expr {$ycr + 3.7 + 1.9}]
-set ytopB [chan $y0B {INP.b INN.b CRP.b CRN.b VCM.b}]
-drops {XRRP A INP.b  XRRP B CRP.b  XRRN A INN.b  XRRN B CRN.b}
-# replica capacitors: top plate (CRP, CRN) out to the left on metal4, bottom plate (VCM) from the strip's top
-foreach {n net} {XCRP CRP.b XCRN CRN.b} {
-    set t $lf::pin($n,top)
-    set tx [expr {[lindex $t 0] - 2.0}]
-    set ty [expr {([lindex $t 1] + [lindex $t 3]) / 2.0}]
-    lf::rect metal4 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {[lindex $t 0] + 0.1}] [expr {$ty + 0.2}]
-    lf::v4 [lf::net $net] $tx $ty $lf::bus($net)
-    lf::v34 [lf::net $net] $tx $lf::bus($net)
-    lf::breach $net $tx
-    set s $lf::pin($n,bot)
-    set sx [expr {([lindex $s 0] + [lindex $s 2]) / 2.0}]
-    lf::v4 VCM $sx [expr {[lindex $s 3] + 0.2}] $lf::bus(VCM.b)
-    lf::v34 VCM $sx $lf::bus(VCM.b)
-    lf::breach VCM.b $sx
-}
-foreach k {INP.b INN.b CRP.b CRN.b VCM.b} { lf::tospine $k }
+set ytopB [lindex [lf::ibox XCMP] 3]
 
 # ---------------------------------------------------------------- bit driver
 lf::inst bit_driver XBD 0 [expr {$ytopB + 2.0}]
