@@ -105,3 +105,48 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    corner's parameter, and the measure crossed another level; the waveform showed VALID rising at 30.5 us, 17.2 us
    after BIAS_OK. Fix: the threshold is 60 % of the final supply, taken from the run's own VDD vector (the
    bridges' logic-high level).
+16. **The converter failed a near-Nyquist sine (design review RV1).** A coherent sine of 31 periods in 64 samples
+   at -0.5 dBFS gave 16.4 dB at tt on the first cut (`signoff sim ... sine --corner tt`, 2026-12-22; 24.9 dB once
+   the clock generator's non-overlap had grown to 62 ns): codes 6 to 50 wrong just after zero crossings. Cause:
+   the stage-1 comparator's continuous-time preamplifier lagged the input by 0.1 to 0.3 us, so it decided the
+   sign that the input had earlier, and the residue formed with the wrong sign saturated the later stages.
+   Fix: `fold_s1_hold`, a replica sample-and-hold that freezes at the sampling instant through the sampler's own
+   resistance and capacitance; `comparator_s1` resets its preamplifier while the stage tracks and latches when
+   the amplify phase starts. Met on the way (the comparator's design notes):
+   - a one-switch replica cannot track the sampler over the corners: `tgate_in1` into a hold capacitor lagged
+     3.0 and 6.3 ns (tt, ss_cold) against the sampler's 5.1 and 15.9 ns, most of which is the top-plate switch;
+     the replica uses the same switches at half the resistance and twice the capacitance;
+   - a regular-Vt minimum reset gate left -116 mV on the first stage at ss_cold, which drove the second stage to
+     the rail; lvt 0.42/0.35 switches on both stages;
+   - the first cut's offset was 1.74 mV at tt, with the first stage bleeding 3/4 of its current (everything
+     after the pair divided by only about 3); bleeding 7/8 gives 0.99 mV;
+   - at 2 ns steps and the default trtol the slewing threshold read 4 mV off; the bench runs at trtol = 1, which
+     gives at 2 ns the thresholds of 0.2 ns steps;
+   - in ngspice's control language, vectors made with `let` vanish at the next `tran`, and `<`, `>` in `let`
+     lines are redirections: results kept in `set` variables, `lt`/`gt`.
+   Result: slewing case within 0.97 mV of the sampled charge over 30 samples at four corners; sine 36.9, 34.8,
+   37.7 and 36.6 dB at tt, ss_cold, ss_hot, ff_hot on the schematic stage 1 (2026-12-23).
+17. **`.option xtrtol=7` changes the codes.** The ramp at tt (extracted stage 1, the first-cut comparator) ran in
+   12.5 min at trtol 7 against 41.8 min at trtol 1, but six codes differed and it had 4 non-monotonic steps
+   where trtol 1 had none; with the redesigned comparator the sine at trtol 7 came out garbled (-4.3 dB at tt,
+   0.7 dB at ss_cold, against 36.9 and 34.8 dB at trtol 1; 2026-12-23). The benches keep trtol 1 (kit notes).
+18. **The common-mode loop had no place to break.** (Design review RV6.) The OTA's sink gates sat on the CMFB
+   node, so a bench could not break the common-mode loop; a first fix put a 0 V probe inside `ota_fc`, an
+   ideal element in the product's cell that LVS refuses. Fix: `ota_fc_core` keeps VCMC (the CMFB capacitors)
+   and VCMG (the sink gates) as ports and `ota_fc` joins them; the ota bench puts its probe between them. Also
+   met: the note beside the sense capacitor sized it against about 5 fF of sink gate, where the bench measures
+   84 to 88 fF (a CMFB feedback factor of about 0.4, not 0.8; no resize needed, 27 deg of margin to spare).
+19. **Stage 1 drawn: offsets and slow loop from the first floorplans.** A top-plate wire running 19 um beside a
+   PHS wire put 1.02 fF between them and 17.5 mV of output offset (tt development transient); long routes put
+   71 and 90 fF on the OTA outputs and 5.2 fF between TP and OUTAP (about 5 % gain error). Fix: a new floorplan
+   with VSS shields, reordered OTA pins and VCM's track between OUTP and OUTN (0.09 fF, 6.4 fF). The drawn loop
+   is still about 35 % slower than the schematic's (crossover 0.79 MHz at ss_hot, margin 86.95 to 90.83 deg at
+   four corners, `signoff run signoff/stage1.toml`). Batch-mode Magic traps met on the way (units, a helper
+   named `box`, `port make` in a namespace, mirrored placement, via centres on a 2.5 nm half grid, metal2
+   notches, LU.2, MIM spacing capm.11) are noted in the layout scripts.
+20. **Non-monotonic ramps at ss.** With the first-cut comparators, the 256-sample ramp gave 0 missing codes but 9
+   non-monotonic steps at ss_cold and 6 at ss_hot (falls of 1 to 12 codes; ramp DNL 0.48 and 0.29 LSB, INL 0.49
+   and 0.78 LSB; `signoff sim ... ramp --corner ss_cold|ss_hot`, 2026-12-22, 31 min each), where tt and ff_hot
+   gave none. A fall means a decision inconsistent with the residue it formed, or a residue far off; the cause
+   (the later comparators' memory of their last decision, their lag on a settling residue, or the OTAs'
+   settling at ss) is being measured: see signoff/pending.
