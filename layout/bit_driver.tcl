@@ -110,12 +110,7 @@ foreach net {Q QB PHA SP SPB SN SNB XS XSB XC XCB} {
     incr k
 }
 lf::tracks
-lf::bx -1.5 [expr {$yss-0.24}] [expr {$xend - 0.5}] [expr {$yss+0.24}]
-label VSS c metal1
-magic::port make
-lf::bx -1.5 [expr {$ydd-0.24}] [expr {$xend - 0.5}] [expr {$ydd+0.24}]
-label VDD c metal1
-magic::port make
+lf::rails -1.5 [expr {$xend - 0.5}] $yss $ydd
 puts "metal2 conflicts: [lf::check]"
 lf::finish $cell $::env(LAYOUT_OUT)
 quit -noprompt

@@ -236,12 +236,7 @@ foreach {key name y} [list IBIAS.a IBIAS $lf::trk(IBIAS.a) LAT LAT [expr {$lf::t
     incr k
 }
 lf::tracks 0.26
-lf::bx $xr0 [expr {$yss-0.24}] $xr1 [expr {$yss+0.24}]
-label VSS c metal1
-magic::port make
-lf::bx $xr0 [expr {$ydd1-0.24}] $xr1 [expr {$ydd1+0.24}]
-label VDD c metal1
-magic::port make
+lf::rails $xr0 $xr1 $yss $ydd1
 puts "metal2 conflicts: [lf::check]"
 lf::finish $cell $::env(LAYOUT_OUT)
 quit -noprompt

@@ -395,6 +395,14 @@ proc lf::isfree {x y1 y2 net} { return [expr {[freev $x $y1 $y2 $net] == [snap5 
 # bottoms (edge = bot) or tops (top), or its gate pads' bottoms (gbot) or tops (gtop). Returns the row's extent {ylo yhi} (metal1 of columns
 # and gate pads).
 proc lf::row {edge y devs} {
+    return [lf::rowwalk $edge $y $devs 1]
+}
+# The extent {ylo yhi} that lf::row or lf::autorow gives a row of devs ({name type w l gate ...} each), unplaced
+proc lf::rowext {edge y devs} {
+    return [lf::rowwalk $edge $y $devs 0]
+}
+# The walk of lf::row (place = 1: draws each device) and lf::rowext (place = 0: only measures)
+proc lf::rowwalk {edge y devs place} {
     set lo 1e9; set hi -1e9
     foreach d $devs {
         foreach {name type w l gate x} $d break
@@ -405,28 +413,20 @@ proc lf::row {edge y devs} {
             gbot { set y0 [expr {$y - $gylo}] }
             gtop { set y0 [expr {$y - $gyhi}] }
         }
-        mos $name $type $w $l 1 $gate $x $y0
+        if {$place} { mos $name $type $w $l 1 $gate $x $y0 }
         set lo [expr {min($lo, $y0 + min($ylo, $gylo))}]
         set hi [expr {max($hi, $y0 + max($yhi, $gyhi))}]
     }
     return [list $lo $hi]
 }
-# The extent {ylo yhi} that lf::row or lf::autorow gives a row of devs ({name type w l gate ...} each), unplaced
-proc lf::rowext {edge y devs} {
-    set lo 1e9; set hi -1e9
-    foreach d $devs {
-        foreach {name type w l gate} $d break
-        foreach {ylo yhi gylo gyhi} [mosext $type $w $l 1 $gate] break
-        switch $edge {
-            bot { set y0 [expr {$y - $ylo}] }
-            top { set y0 [expr {$y - $yhi}] }
-            gbot { set y0 [expr {$y - $gylo}] }
-            gtop { set y0 [expr {$y - $gyhi}] }
-        }
-        set lo [expr {min($lo, $y0 + min($ylo, $gylo))}]
-        set hi [expr {max($hi, $y0 + max($yhi, $gyhi))}]
-    }
-    return [list $lo $hi]
+# The supply rails of a leaf as its ports: metal1 bars 0.48 um high from x0 to x1 at yss (VSS) and ydd (VDD)
+proc lf::rails {x0 x1 yss ydd} {
+    lf::bx $x0 [expr {$yss-0.24}] $x1 [expr {$yss+0.24}]
+    label VSS c metal1
+    magic::port make
+    lf::bx $x0 [expr {$ydd-0.24}] $x1 [expr {$ydd+0.24}]
+    label VDD c metal1
+    magic::port make
 }
 
 # A row placed from left to right, each device at the first x at or after its wish (and clear of the one

@@ -226,12 +226,7 @@ foreach {key name} {INN INN VCM VCM INP INP IBIAS.m IBIAS PHS PHS PHSB PHSB PHA 
     incr k
 }
 lf::tracks
-lf::bx -3 [expr {$yss-0.24}] [expr {$xN1end + 1}] [expr {$yss+0.24}]
-label VSS c metal1
-magic::port make
-lf::bx -3 [expr {$ydd-0.24}] [expr {$xN1end + 1}] [expr {$ydd+0.24}]
-label VDD c metal1
-magic::port make
+lf::rails -3 [expr {$xN1end + 1}] $yss $ydd
 puts "metal2 conflicts: [lf::check]"
 lf::finish $cell $::env(LAYOUT_OUT)
 quit -noprompt

@@ -40,12 +40,7 @@ proc tgate_draw {cell wn wp l} {
     lf::port A [lf::cx MN 0] $yenb
     lf::port B [lf::cx MN 1] $yen
     # rails as ports
-    lf::bx $xl [expr {$yss-0.24}] $xr [expr {$yss+0.24}]
-    label VSS c metal1
-    magic::port make
-    lf::bx $xl [expr {$ydd-0.24}] $xr [expr {$ydd+0.24}]
-    label VDD c metal1
-    magic::port make
+    lf::rails $xl $xr $yss $ydd
     # sizes for the scripts above: record the frame in a property
     property FIXED_BBOX "[lf::i $xl] [lf::i [expr {$yss-0.24}]] [lf::i $xr] [lf::i [expr {$ydd+0.24}]]"
 }
