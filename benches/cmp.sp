@@ -24,9 +24,9 @@ cmp: comparator_s1 behind stage 1's sample-and-hold, and comparator: offsets, de
 *    The sampler's copy gives the sampled charge's level in each run; it lags x(ts), the input at the
 *    sampling instant ts (PHSE at 50 %), by the sampler's own delay (sampler_lag_ns: about 3.4 ns at ff_hot
 *    to 16 ns at ss_cold, the model's tau(x)), which the replica copies: deciding right means agreeing with
-*    the sampled charge. A first run at x(ts) = the offset gives that lag; then a binary search, 7 steps of
-*    the +-4 mV around the level whose sampled charge sits at the offset (62.5 uV), for the x(ts) where the
-*    decision flips; both directions. Prints slew_thr_up_mv, slew_thr_dn_mv (x(ts) at the flip),
+*    the sampled charge. A first run at x(ts) = the offset gives that lag; then a binary search, 5 steps of
+*    the +-4 mV around the level whose sampled charge sits at the offset (0.25 mV: the figure's limit in the
+*    plan is 4 mV, and each step is a 2.7 us run), for the x(ts) where the decision flips; both directions. Prints slew_thr_up_mv, slew_thr_dn_mv (x(ts) at the flip),
 *    slew_samp_up_mv, slew_samp_dn_mv (the sampled charge's level at the flip), slew_err_mv = the larger
 *    distance of the latter two from the offset (the error that the slewing input and the last decision add,
 *    input-referred, against the sampled charge), slew_err_input_mv (the same against x(ts), the sampler's
@@ -287,7 +287,7 @@ foreach dd 1 -1
   * the search then brackets the level where the sampled charge sits at the offset, +-4 mV
   set lag = 0
   let k = 0
-  while k < 8
+  while k < 6
     if k = 0
       set mm = $o1
     else

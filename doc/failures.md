@@ -150,3 +150,29 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    gave none. A fall means a decision inconsistent with the residue it formed, or a residue far off; the cause
    (the later comparators' memory of their last decision, their lag on a settling residue, or the OTAs'
    settling at ss) is being measured: see signoff/pending.
+21. **Held decisions jumped in one time step: the trapezoidal rule's ringing.** (Item 20's cause, in part.) The
+   tt ramp of the clean-clone sign-off of 2026-12-23 gave code 8 where 1 was due (nonmonotonic = 1). Its deck
+   rerun with internal nodes saved (development run, build/dev, signoff's start-up file) showed stage 3's
+   comparator decide right (s3 = 1 on +0.39 V, at PH1E falling), then 67 ns later, with LAT and its
+   preamplifier outputs steady, its StrongARM and the NOR latch behind it take the other state within one
+   1.3 ns step, followed by the step-to-step alternation of a few mV that is the trapezoidal rule's ringing on
+   stiff nodes; the sequencer read the flipped bit and the residues behind it saturated. `benches/hold.sp`
+   (four later comparators on the clock generator's phases) shows the same jumps at tt and ss_cold. A write
+   window on the SR latch (its set and reset gated for 20 to 40 ns after LAT rises) was tried and did not stop
+   them: the SR latch jumped with its inputs shut, so the fault is the integration, not the latch. Fix: every
+   converter bench and the hold bench integrate with Gear (`.option method=gear`), which damps those modes; the
+   hold bench then counts no change of a held decision while it is used, at tt and ss_cold. Gear costs about
+   1.4 times the run time of the trapezoidal rule on the converter (a 75 us ss_cold sine: 376 s against 261 s,
+   2026-12-23). One-step spikes of Q still occur about 60 ns after a clock edge, when the clock generator
+   switches its phases, after the sequencer has read the bit: see the hold bench.
+22. **The co-simulated sequencer clocked twice on some clock edges.** With Gear the ss_cold sine fell to
+   23.9 dB where the comparators' decisions gave the right codes. The ngspice event trace of the run (`eprvcd`
+   of the bridge nodes, development run) showed CLK's bridge output go 1 -> X -> 0 on each edge, X for 0.35 ns
+   whenever a time point fell between the bridge's in_low (0.4 VDD) and in_high (0.6 VDD), and Icarus counts
+   1 -> X and X -> 0 as two negative edges (0 -> X -> 1 as two positive ones): the capture registers moved twice
+   and the code mixed the bits of two samples. A replay of the RTL with that edge rule on the recorded inputs
+   gave Icarus's codes exactly (12 of 12). Which edges carried an X depended on where the time points fell, so
+   the fault came and went with the integration method and the stop time. (It is not what garbles the runs at
+   xtrtol = 7, item 17: with the fix below, Gear and xtrtol = 7 gave the same garbled sines as without it,
+   14.0 dB at tt and 23.2 dB at ss_cold.) Fix: the bridge into the sequencer has one threshold at VDD/2
+   (`in_low = in_high`), so it never gives X.
