@@ -1,21 +1,23 @@
 * hold: later comparators keep their decisions through the hold phase, in the converter benches' integration
 * Four later comparators take LAT from the non-overlapping clock generator itself (two on PH2EB as stages 2, 4
 * and CMP6 do, two on PH1EB as stages 3 and 5), with its phase lines loaded as the stages load them, for 32
-* periods of the 250 kHz clock. Each input alternates between +0.3 V and -0.3 V every period, 1 us after the
-* decisions, through 50 kOhm onto 100 fF, so that every held decision sees its input change sign. The run is
-* integrated as the converter benches are (Gear, trtol 1, no time step limit): with the trapezoidal rule this
-* bench showed a held StrongARM and its NOR latch jump to the other state within one 1.5 ns step, with LAT
-* and the inputs steady, at tt and at ss_cold (Laufold design failures, item 21).
+* periods of the 250 kHz clock. Each input alternates between +0.3 V and -0.3 V every period, 67 ns after
+* the decisions, through 50 kOhm onto 100 fF, so that every held decision sees its input change sign. The run is
+* integrated as the converter benches are (Gear, trtol 1, no time step limit). In the whole converter, with the
+* trapezoidal rule, a held decision once jumped to the other state within one time step (design failures,
+* item 21); this bench, alone with the clock generator, counted no such change at tt and ss_cold under either
+* rule (signoff's start-up file, 2026-12-23), so it shows the latch's hold, not that fault.
 * At each decision (LAT rising) the bench reads Q 40 ns after it and again 1.9 us after it, just before the
 * sequencer or the next stage has used it, and counts the transitions of Q from 40 ns to 1.95 us after each
 * LAT rise (decisions 3 to 31), the span in which the bit driver and the sequencer use it. About 60 ns after
 * the next clock edge, when the clock generator switches its phases and LAT is about to fall, Q may jump for
-* one time step or take the sign of the new input as the latch starts to reset (seen in this bench with
-* signoff's start-up file, Gear and trtol 1 at tt): that is after the sequencer's read and after the stage's
+* one time step or take the sign of the new input as the latch starts to reset (seen in a development copy of
+* this bench with signoff's start-up file and Gear at tt): that is after the sequencer's read and after the stage's
 * amplify phase, and is not counted.
 * Prints: hold_decisions (decisions read), hold_wrong (decisions of the wrong sign), hold_lost (decisions that
 * changed before they were used) and hold_changes (transitions of Q inside those spans); 0, 0 and 0 expected.
 * No row reads it.
+
 .param ib=0.25u
 VDD vdd 0 pwl(0 0 0.2u {vdd})
 Vhalf half 0 {vdd/2}
@@ -35,12 +37,13 @@ Cph2eb ph2eb 0 300f
 Cpr preset 0 200f
 Cprb presetb 0 200f
 
-* differential inputs, +-0.3 V, changing sign 1 us after the phase-1 decisions (2.5 us + k 4 us) and 1 us
-* after the phase-2 decisions (0.5 us + k 4 us)
-Vx1 x1 0 pulse(0.3 -0.3 3.5u 20n 20n 3.98u 8u)
-Vx2 x2 0 pulse(-0.3 0.3 3.5u 20n 20n 3.98u 8u)
-Vx3 x3 0 pulse(0.3 -0.3 1.5u 20n 20n 3.98u 8u)
-Vx4 x4 0 pulse(-0.3 0.3 1.5u 20n 20n 3.98u 8u)
+* differential inputs, +-0.3 V, changing sign 67 ns after each decision of their comparator (phase 2's at
+* 0.5 us + k 4 us, phase 1's at 2.5 us + k 4 us) in 5 ns, as a later stage's input does when the stage before
+* it leaves its amplify phase just after the decision; each decision sees the value set 3.9 us before it
+Vx1 x1 0 pulse(0.3 -0.3 4.57u 5n 5n 3.995u 8u)
+Vx2 x2 0 pulse(-0.3 0.3 4.57u 5n 5n 3.995u 8u)
+Vx3 x3 0 pulse(0.3 -0.3 2.57u 5n 5n 3.995u 8u)
+Vx4 x4 0 pulse(-0.3 0.3 2.57u 5n 5n 3.995u 8u)
 .subckt hold_dut lat x q vdd
 Ep sp cm x 0 0.5
 En sn cm x 0 -0.5

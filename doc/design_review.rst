@@ -109,8 +109,10 @@ figures of the whole table come from the runs listed in the README's results.
        when the amplify phase starts, after the early lead and the non-overlap (58 ns or more)
      - cmp bench's slewing case (slew_err_mv: the decision against the sampled charge after a full-scale
        decision of the other sign, at 0.39 V/us); sine bench at every corner (row sine_sndr)
-     - answered on the schematic: slew_err_mv at most 0.97 mV over 30 samples at four corners; sine 34.8 to
-       37.7 dB at four corners (README); on the redrawn stage 1: see the README
+     - answered: slew_err_mv at most 0.97 mV over 30 samples at four corners (0.125 to 0.625 mV at the four
+       crossings, Laufold crossings record); sine on the extracted stage 1 36.7 to 37.7 dB at four corners in
+       the clean-clone sign-off of 2026-12-23 (README), once the benches integrate with Gear and the sequencer's
+       bridge has one threshold (Laufold design failures, items 21 and 22)
    * - RV2
      - ss_cold and ss_hot, any deck with the core
      - every converter bench stopped at time zero
@@ -157,10 +159,13 @@ figures of the whole table come from the runs listed in the README's results.
      - the ramp took 21 min a corner in CI; a 2-core machine
      - CI over its budget
      - serious
-     - `.option xtrtol=7` only where the same record gives the same codes at trtol 1 and 7: see the README and
-       Laufold design failures for what was compared
+     - `.option xtrtol=7` was compared and rejected: the same record gave other codes at trtol 7 under the
+       trapezoidal rule and under Gear (Laufold design failures, items 17 and 22); Gear, needed for the codes,
+       costs about 1.4 times the run time; the slewing search of the cmp bench takes 12 runs, not 16. What
+       dominates is in the README (simulation time); no fix that keeps the codes has been found yet
      - each bench's wall time in the CI log
-     - open: see the README (CI wall time)
+     - open: the ramp takes over an hour a corner on one core, so CI is over 45 min on 8 cores and a 2-core
+       machine would not finish in 120 min (README)
    * - RV8
      - only a missing code (DNL -1) was tested
      - the DNL test could not see a factor of 2

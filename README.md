@@ -7,13 +7,15 @@ comparator gives the last bit. A sequencer in SystemVerilog gates the stage cloc
 Gray to binary and holds VALID low until the bias and the OTAs have settled. Targets: under 70 uW converting,
 under 1 uA powered down, a valid code within 24 us of wake-up, one supply of 1.62 to 1.98 V, -20 to 85 C.
 
-**Status: converting on transistors at four corners with stage 1 drawn and extracted; the near-Nyquist
-failure mended.** Every block of the plan is built. Stage 1 is drawn in Magic (DRC clean in both decks, LVS
-matched, extracted with capacitance), and every converter row simulates its extracted netlist. The stage-1
-comparator now decides on a held copy of the input (design review RV1), and a coherent near-Nyquist sine gives
-34.8 to 37.7 dB at the four corners. Still open, each on `signoff/pending` with its reason: non-monotonic steps on
-the ramp at the two ss corners, the model and its rows, the sequencer's flow, the datasheet, the planted faults,
-the mismatch ramps (`make mc`) and level-crossing sampling.
+**Status: converting on transistors at four corners with stage 1 drawn and extracted.** Every block of the
+plan is built. Stage 1 is drawn in Magic (DRC clean in both decks, LVS matched, extracted with capacitance),
+and every converter row simulates its extracted netlist. The stage-1 comparator decides on a held copy of the
+input (design review RV1). The converter benches integrate with Gear and feed the co-simulated sequencer
+through a bridge with one threshold: with the trapezoidal rule held decisions jumped to the other state in one
+time step, and the old bridge's undefined band made the sequencer clock twice on some edges (design failures,
+items 21 and 22). Still open, each on `signoff/pending` with its reason: the model and its rows, the
+sequencer's flow, the datasheet, the planted faults, the mismatch ramps (`make mc`) and level-crossing
+sampling; and, with no row of their own, the simulation-time budgets (below).
 
 ```
  INP,INN ─▶ STAGE1 ─▶ STAGE2 ─▶ STAGE3 ─▶ STAGE4 ─▶ STAGE5 ─▶ CMP6

@@ -36,3 +36,18 @@ that added this record (the blocks as they stand after the clock generator's and
 | ota | phase margin, lowest load (deg; row at least 60) | 84.9 | 85.6 | 83.3 | 84.5 |
 | ota | common-mode phase margin (deg; row at least 60) | 87.8 | 87.3 | 88.1 | 88.2 |
 | ota | swing, P and N side (mV; plan +-300) | +325, -305 | +319, -293 | +312, -299 | +316, -296 |
+
+The comparators, added on 2026-12-23 (`signoff sim signoff/crossings.toml cmp --corner C --out
+build/runs/crossings/cmp_C`, one run each, the nominal sample: its offsets are the search's resolution, not
+a mismatch figure), and the hold bench (`... hold ...`), at the commit that added those rows:
+
+| bench | figure | ff_hot_1v62 | ff_hot_rc_high | ss_cold_rc_low | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| cmp | decision time at 1 mV, stage 1, later (ns) | 1.105, 1.003 | 0.622, 0.434 | 2.316, 2.112 | 1.628, 1.514 |
+| cmp | slewing input after a full-scale decision: error against the sampled charge (mV; plan at most 4) | 0.125 | 0.125 | 0.625 | 0.375 |
+| cmp | sampler lag, the model's tau(x) (ns) | 5.29 | 3.98 | 12.53 | 9.16 |
+| cmp | current, stage 1 and later (uA) | 2.59, 1.47 | 1.99, 1.19 | 2.22, 1.24 | 2.85, 1.59 |
+| cmp | leakage with no bias current, larger of the two (nA) | 73.8 | 171.0 | 38.6 | 51.1 |
+| cmp | kickback on the held input, stage 1, later (mV) | 0.015, 0.005 | 0.032, 0.013 | 0.011, 0.003 | 0.013, 0.004 |
+| cmp | measure failures, searches at a bound | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| hold | held decisions lost, wrong, changed while used (of 116) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |

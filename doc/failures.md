@@ -156,12 +156,15 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    comparator decide right (s3 = 1 on +0.39 V, at PH1E falling), then 67 ns later, with LAT and its
    preamplifier outputs steady, its StrongARM and the NOR latch behind it take the other state within one
    1.3 ns step, followed by the step-to-step alternation of a few mV that is the trapezoidal rule's ringing on
-   stiff nodes; the sequencer read the flipped bit and the residues behind it saturated. `benches/hold.sp`
-   (four later comparators on the clock generator's phases) shows the same jumps at tt and ss_cold. A write
-   window on the SR latch (its set and reset gated for 20 to 40 ns after LAT rises) was tried and did not stop
-   them: the SR latch jumped with its inputs shut, so the fault is the integration, not the latch. Fix: every
-   converter bench and the hold bench integrate with Gear (`.option method=gear`), which damps those modes; the
-   hold bench then counts no change of a held decision while it is used, at tt and ss_cold. Gear costs about
+   stiff nodes; stage 3 then amplified with the flipped bit (its amplify phase starts about 75 ns after the
+   decision), the residues behind it saturated, and the sequencer read the flipped bit. A first copy of the hold
+   bench (four later comparators on the clock generator's phases; plain ngspice, no start-up file) counted
+   changes of Q outside decisions at tt and ss_cold; in one, with a write window tried on the SR latch (its set
+   and reset gated for 20 to 40 ns after LAT rises), the SR latch jumped with its inputs shut, so the fault is the
+   integration, not the latch, and the window was dropped. (`benches/hold.sp` as committed, under signoff's
+   start-up file, counts no change in the span where a bit is used under either rule: it shows the latch's
+   hold, not this fault, which needed the whole converter.) Fix: every
+   converter bench and the hold bench integrate with Gear (`.option method=gear`), which damps those modes. Gear costs about
    1.4 times the run time of the trapezoidal rule on the converter (a 75 us ss_cold sine: 376 s against 261 s,
    2026-12-23). One-step spikes of Q still occur about 60 ns after a clock edge, when the clock generator
    switches its phases, after the sequencer has read the bit: see the hold bench.
