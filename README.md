@@ -13,9 +13,11 @@ and every converter row simulates its extracted netlist. The stage-1 comparator 
 input (design review RV1). The converter benches integrate with Gear and feed the co-simulated sequencer
 through a bridge with one threshold: with the trapezoidal rule held decisions jumped to the other state in one
 time step, and the old bridge's undefined band made the sequencer clock twice on some edges (design failures,
-items 21 and 22). Still open, each on `signoff/pending` with its reason: the model and its rows, the
-sequencer's flow, the datasheet, the planted faults, the mismatch ramps (`make mc`) and level-crossing
-sampling; and, with no row of their own, the simulation-time budgets (below).
+items 21 and 22). Every row built so far is met at every corner but one: the ramp's non-monotonic steps at
+ss_cold (3; one of them is a held decision that still jumps in one step under Gear, item 23). Still open, each on
+`signoff/pending` with its reason: that row, the model and its rows, the sequencer's flow, the datasheet, the
+planted faults, the mismatch ramps (`make mc`) and level-crossing sampling; and, with no row of their own, the
+simulation-time budgets (below).
 
 ```
  INP,INN ─▶ STAGE1 ─▶ STAGE2 ─▶ STAGE3 ─▶ STAGE4 ─▶ STAGE5 ─▶ CMP6
@@ -28,39 +30,59 @@ sampling; and, with no row of their own, the simulation-time budgets (below).
 
 ## Results
 
-Each row of the specification with its limit, the figure at each corner and the run that made it; "extracted"
-means stage 1's extracted netlist, "schematic" its schematic (both with every other block on its schematic).
-The run of a whole sign-off is named by its date; single runs by their command (`signoff sim
-signoff/laufold.toml BENCH --corner C`, "C" each corner). Rows not met are on `signoff/pending` with their reason.
+Each row of the specification with its limit and the figure at each corner. Unless a row says otherwise, the
+figures come from one run, the clean-clone sign-off of commit 6ec1513 (`bash .ci/run` with an empty HOME,
+2026-12-23, 75 min on 8 cores; its log prints each bench's wall time), in which every converter row simulates
+stage 1's extracted netlist (capacitance only) with every other block on its schematic. Rows not met are on
+`signoff/pending` with their reason.
 
-| row | limit | figure | run | status |
-|---|---|---|---|---|
-| ramp missing codes (and at tt alone) | 0 | extracted, first-cut comparator: tt 0, ff_hot 0 (ramp DNL 0.22 LSB); schematic stage 1, first-cut comparators: ss_cold 0, ss_hot 0; schematic, redesigned stage-1 comparator: tt 0 (DNL 0.22, INL 0.23 LSB) | `signoff sim ... ramp --corner C` (`--schematic` where schematic), 2026-12-22/23; each about 31 to 42 min on one core | met where run; the whole sign-off of this commit: see below |
-| ramp non-monotonic steps (and at tt alone) | 0 | the same runs: tt 0, ff_hot 0, ss_cold 9, ss_hot 6, tt (redesigned comparator) 0 | as above | unmet at ss: pending (design failures, item 20) |
-| near-Nyquist sine SNDR, transistors | >= 34 dB | schematic stage 1: tt 36.9, ss_cold 34.8, ss_hot 37.7, ff_hot 36.6 dB; extracted stage 1: tt 32.9, ss_cold 32.4, ss_hot 37.7, ff_hot 36.7 dB | `signoff sim ... sine --corner C` (`--schematic`), 2026-12-23, 11 to 12 min a corner | unmet extracted at tt and ss_cold: pending |
-| DNL, SNDR (model) | 0.5 LSB; >= 34 dB (36 stretch) | model not built | - | pending |
-| OTA DC gain, lowest of the loads | >= 55 dB | tt 67.5, ss_cold 66.2, ss_hot 65.8, ff_hot 68.0 dB | `signoff sim ... ota --corner C`, 2026-12-22 | met |
-| OTA phase margin, lowest of the loads | >= 60 deg | tt 85.1, ss_cold 83.9, ss_hot 85.1, ff_hot 85.1 deg; stage 1's loop extracted: 87.4, 90.8, 89.3, 87.0 deg | as above; `signoff run signoff/stage1.toml`, 2026-12-23 | met |
-| OTA common-mode phase margin | >= 60 deg | tt 87.6, ss_cold 88.0, ss_hot 88.1, ff_hot 87.5 deg | as above | met |
-| bias start-up to 0.5 % | <= 3 us | tt 2.06, ss_cold 2.26, ss_hot 2.22, ff_hot 1.87 us | `signoff sim ... bias --corner C`, 2026-12-22 | met |
-| comparator offset sigma, stage 1 (30 samples) | <= 4 mV | tt 0.99, ss_cold 1.29, ss_hot 1.17, ff_hot 1.14 mV | `signoff sim ... cmp --corner C --samples 30`, 2026-12-23 | met |
-| comparator offset sigma, later (30 samples) | <= 6 mV | tt 1.82, ss_cold 1.82, ss_hot 1.82, ff_hot 1.83 mV | as above | met |
-| wake-up to 1 LSB, six cases a corner | <= 24 us | tt, first-cut stage 1: 15 to 22 us over the six cases; ss_cold case 2: 21 us | `signoff sim ... wake --corner C --at wake_case=K`, 2026-12-22 | met where run; the whole sign-off: see below |
-| powered-down current | <= 1000 nA at ff_hot (200 nA stretch at tt) | ff_hot 183 nA | `signoff sim ... pd --corner ff_hot`, 2026-12-22 | met |
-| active power, tt | <= 70 uW | 36.1 uW | `signoff sim ... power --corner tt`, 2026-12-23 (the bench is good to about +-2 uW: its 0.1 us steps make the supply current ring) | met |
-| model residue gain, thresholds | 0.5 %, 0.25 LSB | model not built | - | pending |
-| sequencer bench failures, RTL and gate netlist | 0 | 0 and 0 | `make logic`, 2026-12-22 | met |
-| sequencer flow slack, DRC | >= 0 ns, 0 | flow not built | - | pending |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| ramp missing codes (and at tt alone) | 0 | 0 | 0 | 0 | 0 | met |
+| ramp non-monotonic steps (and at tt alone) | 0 | 0 | 3 | 0 | 0 | unmet at ss_cold after three attempts: pending |
+| ramp DNL, INL (LSB; no row, from the same runs) | - | 0.22, 0.22 | 0.30, 0.53 | 0.22, 0.31 | 0.22, 0.22 | - |
+| near-Nyquist sine SNDR, transistors | >= 34 dB | 36.79 | 37.54 | 37.68 | 36.68 | met |
+| DNL, SNDR (model) | 0.5 LSB; >= 34 dB (36 stretch) | model not built | | | | pending |
+| OTA DC gain, lowest of the loads | >= 55 dB | 67.5 | 66.2 | 65.8 | 68.0 | met |
+| OTA phase margin, lowest of the loads | >= 60 deg | 85.1 | 83.9 | 85.1 | 85.1 | met |
+| stage 1's loop on its extracted netlist (`signoff/stage1.toml`, same run) | >= 60 deg | 87.4 | 90.8 | 89.3 | 86.9 | met |
+| OTA common-mode phase margin | >= 60 deg | 87.6 | 87.9 | 88.0 | 87.5 | met |
+| bias start-up to 0.5 % | <= 3 us | 2.06 | 2.26 | 2.22 | 1.87 | met |
+| comparator offset sigma, stage 1 (30 samples) | <= 4 mV | 1.36 | 1.28 | 1.28 | 1.88 | met |
+| comparator offset sigma, later (30 samples) | <= 6 mV | 1.98 | 2.03 | 2.02 | 1.93 | met |
+| wake-up to 1 LSB, worst of the six cases | <= 24 us | 22 | 22 | 22 | 22 | met (19 to 22 us over the cases at each corner) |
+| powered-down current | <= 1000 nA at ff_hot (200 nA stretch at tt) | 14.6 (stretch) | | | 202 | met |
+| active power, tt | <= 70 uW | 38.6 | | | | met (the bench is good to about +-2 uW: its 0.1 us steps make the supply current ring) |
+| model residue gain, thresholds | 0.5 %, 0.25 LSB | model not built | | | | pending |
+| sequencer bench failures, RTL and gate netlist | 0 | 0 and 0 | | | | met |
+| sequencer flow slack, DRC | >= 0 ns, 0 | flow not built | | | | pending |
 
-**The whole sign-off of this commit** (clean-clone `.ci/run`): run on 2026-12-23 from a clean clone; its verdict, each bench's wall time and the whole run's are in the CI log (`.ci/run` prints them) and in the issue's note.
+The mismatch ramps (`make mc SEED=1` to `3`) have not been run: pending.
 
-Block figures with no row of their own (plan targets; all from `signoff sim ... BENCH --corner C` at the four
-corners, 2026-12-22, and the crossings record, Laufold crossings record): `noc_clkgen` non-overlap 58 to 99 ns,
-early lead 11 to 16 ns; `tgate_in1` sampling time constant 0.5 to 1.9 ns, in-loop switches at most 47.5 kohm;
-`ota_fc` 1.75 uA without its 0.5 uA bias, swing +-0.3 V at every corner; `bias_cgm` 0.40 to 0.65 uA into each
-OTA and 0.20 to 0.33 uA into each comparator, BIAS_OK 0.05 to 0.11 us after PD falls, 0.06 to 3.8 nA powered
-down; `comparator_s1` 1.4 to 2.9 uA (mean of 30 samples at each corner), decision 0.6 to 2.4 ns after the amplify
-phase starts; the drawn stage 1 31,483 um2 with 1,845 fF of extracted wiring.
+Block figures with no row of their own (plan targets; from `signoff sim ... BENCH --corner C` at the four
+corners, 2026-12-22, and the Laufold crossings record): `noc_clkgen` non-overlap 58 to 99 ns, early lead 11 to
+16 ns; `tgate_in1` sampling time constant 0.5 to 1.9 ns, in-loop switches at most 47.5 kohm; `ota_fc` 1.75 uA
+without its 0.5 uA bias, swing +-0.3 V at every corner; `bias_cgm` 0.40 to 0.65 uA into each OTA and 0.20 to
+0.33 uA into each comparator, BIAS_OK 0.05 to 0.11 us after PD falls, 0.06 to 3.8 nA powered down;
+`comparator_s1` 1.4 to 2.9 uA (mean of 30 samples at each corner), decision 0.6 to 2.4 ns after the amplify
+phase starts, a slewing input's error against the sampled charge at most 0.97 mV (30 samples at each corner) and
+0.125 to 0.625 mV at the crossings; later comparators hold their decisions through an input reversal 67 ns after
+each decision (`signoff sim ... hold`, tt and ss_cold, 2026-12-23, and the crossings); the drawn stage 1
+31,483 um2 with 1,845 fF of extracted wiring.
+
+### Simulation time (design review RV7)
+
+Budgets of the issue: the ramp at most 20 min a corner on one core, CI at most 45 min on 8 cores (so that a
+2-core machine stays inside 120 min). Neither is met. Wall times in the sign-off named above (each run on one
+core while seven others share the machine): ramp 71 to 75 min a corner (4244 to 4500 s), sine 26 to 29 min a
+corner, the 24 wake runs 4253 s together, the 120 comparator runs 4080 s together; the whole run 75 min, about
+520 min of CPU, so a 2-core machine would need over four hours. What dominates, from a profiled 62 us run at tt
+(trapezoidal rule, `.option acct`, development run): about 1,040 transistors in the core, device evaluation 75 %
+of the time, 4.8 Newton iterations a time point, 28 % of the time points rejected, and 390 accepted points each
+4 us period, 340 of them within 100 ns of the two clock edges (the phase transitions, six decisions, the bit
+drivers and the switches). What changed this issue: Gear, needed for the codes, costs about 1.4 times the
+trapezoidal rule; `.option xtrtol=7` (half the run time) gives other codes under either rule and is not used
+(design failures, items 17, 21, 22); the comparator bench's slewing search takes 12 runs, not 16.
 
 ## Set-up
 

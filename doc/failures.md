@@ -147,9 +147,14 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
 20. **Non-monotonic ramps at ss.** With the first-cut comparators, the 256-sample ramp gave 0 missing codes but 9
    non-monotonic steps at ss_cold and 6 at ss_hot (falls of 1 to 12 codes; ramp DNL 0.48 and 0.29 LSB, INL 0.49
    and 0.78 LSB; `signoff sim ... ramp --corner ss_cold|ss_hot`, 2026-12-22, 31 min each), where tt and ff_hot
-   gave none. A fall means a decision inconsistent with the residue it formed, or a residue far off; the cause
-   (the later comparators' memory of their last decision, their lag on a settling residue, or the OTAs'
-   settling at ss) is being measured: see signoff/pending.
+   gave none. A fall means a decision inconsistent with the residue it formed, or a residue far off. Second
+   attempt, the redesigned stage-1 comparator on the extracted stage 1 (clean-clone sign-off, 2026-12-23,
+   trapezoidal rule): 3 falls at ss_cold and 1 at tt; items 21 and 22 found two simulation faults behind such
+   falls. Third attempt, Gear and the one-threshold bridge (clean-clone sign-off of commit 6ec1513,
+   2026-12-23): none at tt, ss_hot and ff_hot, 3 at ss_cold: one of 8 codes at the bottom end (code 8 among 0s,
+   the input just below -0.5 V, where every stage's residue is past its range) and two of 1 LSB at code
+   transitions (22 to 21, 30 to 29: a stage-5 decision that changed back, an error of at least a quarter LSB at the
+   input). The code-8 fall is item 23; the two 1-LSB falls are not analysed yet. The row stays pending.
 21. **Held decisions jumped in one time step: the trapezoidal rule's ringing.** (Item 20's cause, in part.) The
    tt ramp of the clean-clone sign-off of 2026-12-23 gave code 8 where 1 was due (nonmonotonic = 1). Its deck
    rerun with internal nodes saved (development run, build/dev, signoff's start-up file) showed stage 3's
@@ -164,7 +169,8 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    integration, not the latch, and the window was dropped. (`benches/hold.sp` as committed, under signoff's
    start-up file, counts no change in the span where a bit is used under either rule: it shows the latch's
    hold, not this fault, which needed the whole converter.) Fix: every
-   converter bench and the hold bench integrate with Gear (`.option method=gear`), which damps those modes. Gear costs about
+   converter bench and the hold bench integrate with Gear (`.option method=gear`), which damps those modes (it does
+   not stop every jump: item 23). Gear costs about
    1.4 times the run time of the trapezoidal rule on the converter (a 75 us ss_cold sine: 376 s against 261 s,
    2026-12-23). One-step spikes of Q still occur about 60 ns after a clock edge, when the clock generator
    switches its phases, after the sequencer has read the bit: see the hold bench.
@@ -179,3 +185,13 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    xtrtol = 7, item 17: with the fix below, Gear and xtrtol = 7 gave the same garbled sines as without it,
    14.0 dB at tt and 23.2 dB at ss_cold.) Fix: the bridge into the sequencer has one threshold at VDD/2
    (`in_low = in_high`), so it never gives X.
+23. **Gear does not stop every jump of a held decision.** The code-8 fall of the ss_cold ramp in item 20's third
+   attempt, rerun with internal nodes saved to 72 us (development run, signoff's start-up file, Gear): stage 3
+   decided s3 = 1 on +0.52 V at PH1E falling (46.505 us); 76 ns later, in the non-overlap, with its input
+   still at +0.50 V and no phase switching, Q3 fell from 1.62 V to 0 within one 1.7 ns time step; stage 3 then
+   amplified with s3 = 0 (its output saturated at -1.37 V) and the bits behind it followed. A latch that holds a
+   decision is bistable: at a long time step both of its states solve the circuit, and a step that ngspice
+   tries and rejects can leave Newton's start in the other one. Not fixed yet. The next attempt: a held
+   decision with one solution, charged on a capacitor behind switches that are off and buffered by inverters
+   (drawn on the branch `later`, not yet run on the converter), or a time step limit around the decisions if
+   its cost allows.
