@@ -25,8 +25,9 @@ cmp: comparator_s1 behind stage 1's sample-and-hold, and comparator: offsets, de
 *    sampling instant ts (PHSE at 50 %), by the sampler's own delay (sampler_lag_ns: about 3.4 ns at ff_hot
 *    to 16 ns at ss_cold, the model's tau(x)), which the replica copies: deciding right means agreeing with
 *    the sampled charge. A first run at x(ts) = the offset gives that lag; then a binary search, 5 steps of
-*    the +-4 mV around the level whose sampled charge sits at the offset (0.25 mV: the figure's limit in the
-*    plan is 4 mV, and each step is a 2.7 us run), for the x(ts) where the decision flips; both directions. Prints slew_thr_up_mv, slew_thr_dn_mv (x(ts) at the flip),
+*    the +-4 mV around the level whose sampled charge sits at the offset (0.25 mV: the plan's bound for this
+*    figure is 4 mV, and each step is a 2.7 us run), for the x(ts) where the decision flips; both directions.
+*    Prints slew_thr_up_mv, slew_thr_dn_mv (x(ts) at the flip),
 *    slew_samp_up_mv, slew_samp_dn_mv (the sampled charge's level at the flip), slew_err_mv = the larger
 *    distance of the latter two from the offset (the error that the slewing input and the last decision add,
 *    input-referred, against the sampled charge), slew_err_input_mv (the same against x(ts), the sampler's

@@ -15,7 +15,8 @@
 * this bench with signoff's start-up file and Gear at tt): that is after the sequencer's read and after the stage's
 * amplify phase, and is not counted.
 * Prints: hold_decisions (decisions read), hold_wrong (decisions of the wrong sign), hold_lost (decisions that
-* changed before they were used) and hold_changes (transitions of Q inside those spans); 0, 0 and 0 expected.
+* changed before they were used), hold_changes (transitions of Q inside those spans) and measure_failures
+* (measures that did not run; any voids the figures, which then print 999); 0, 0, 0 and 0 expected.
 * No row reads it.
 
 .param ib=0.25u
@@ -73,6 +74,7 @@ let ndec = 0
 let nwrong = 0
 let nlost = 0
 let nchg = 0
+let nbad = 0
 set qs = ( qa qb qc qd )
 set lats = ( ph2eb ph2eb ph1eb ph1eb )
 set xs = ( x1 x2 x3 x4 )
@@ -92,7 +94,9 @@ while i <= 4
     let t2 = td + 1.9u
     meas tran q1 find v($qn) at=$&t1
     meas tran q2 find v($qn) at=$&t2
+    let xd = 9
     meas tran xd find v($xn) at=$&td
+    let nbad = nbad + (td lt 0) + (q1 lt -1) + (q2 lt -1) + (xd gt 1)
     let ndec = ndec + (td gt 0) * (q1 gt -1) * (q2 gt -1)
     let nwrong = nwrong + ((q1 gt vh) ne (xd gt 0))
     let nlost = nlost + ((q1 gt vh) ne (q2 gt vh))
@@ -105,17 +109,26 @@ while i <= 4
   let tt = time[1,n-1]
   let k = 3
   while k <= 31
+    let ta = -9
     meas tran ta when v($latn)=$&vh rise=$&k
+    let nbad = nbad + (ta lt 0)
     let w = (tt gt (ta + 40n)) * (tt lt (ta + 1.95u))
     let nchg = nchg + mean(d*w)*length(d)
     let k = k + 1
   end
   let i = i + 1
 end
+* a measure that did not run voids the figures: they print 999
+if nbad > 0
+  let nwrong = 999
+  let nlost = 999
+  let nchg = 999
+end
 echo "hold_decisions = $&ndec"
 echo "hold_wrong = $&nwrong"
 echo "hold_lost = $&nlost"
 let nchg = floor(nchg + 0.5)
 echo "hold_changes = $&nchg"
+echo "measure_failures = $&nbad"
 .endc
 .end
