@@ -164,8 +164,8 @@ figures of the whole table come from the runs listed in the README's results.
        costs about 1.4 times the run time; the slewing search of the cmp bench takes 12 runs, not 16. What
        dominates is in the README (simulation time); no fix that keeps the codes has been found yet
      - each bench's wall time in the CI log
-     - open: the ramp takes over an hour a corner on one core, so CI is over 45 min on 8 cores and a 2-core
-       machine would not finish in 120 min (README)
+     - open: the ramp takes 45 to 48 min a corner on one core and CI 48 min on 8 cores (sign-off of ae481b4,
+       2026-12-23), about 344 min of CPU, so a 2-core machine would not finish in 120 min (README)
    * - RV8
      - only a missing code (DNL -1) was tested
      - the DNL test could not see a factor of 2

@@ -31,10 +31,11 @@ simulation-time budgets (below).
 ## Results
 
 Each row of the specification with its limit and the figure at each corner. Unless a row says otherwise, the
-figures come from one run, the clean-clone sign-off of commit 6ec1513 (`bash .ci/run` with an empty HOME,
-2026-12-23, 75 min on 8 cores; its log prints each bench's wall time), in which every converter row simulates
-stage 1's extracted netlist (capacitance only) with every other block on its schematic. Rows not met are on
-`signoff/pending` with their reason.
+figures come from the clean-clone sign-off of commit ae481b4 (`bash .ci/run` with an empty HOME, 2026-12-23,
+48 min on 8 cores, SIGNOFF OPEN; its log prints each bench's wall time), in which every converter row
+simulates stage 1's extracted netlist (capacitance only) with every other block on its schematic; the run of
+commit 6ec1513 before it gave the same figures, row for row. Rows not met are on `signoff/pending` with their
+reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -73,16 +74,19 @@ each decision (`signoff sim ... hold`, tt and ss_cold, 2026-12-23, and the cross
 ### Simulation time (design review RV7)
 
 Budgets of the issue: the ramp at most 20 min a corner on one core, CI at most 45 min on 8 cores (so that a
-2-core machine stays inside 120 min). Neither is met. Wall times in the sign-off named above (each run on one
-core while seven others share the machine): ramp 71 to 75 min a corner (4244 to 4500 s), sine 26 to 29 min a
-corner, the 24 wake runs 4253 s together, the 120 comparator runs 4080 s together; the whole run 75 min, about
-520 min of CPU, so a 2-core machine would need over four hours. What dominates, from a profiled 62 us run at tt
-(trapezoidal rule, `.option acct`, development run): about 1,040 transistors in the core, device evaluation 75 %
-of the time, 4.8 Newton iterations a time point, 28 % of the time points rejected, and 390 accepted points each
-4 us period, 340 of them within 100 ns of the two clock edges (the phase transitions, six decisions, the bit
-drivers and the switches). What changed this issue: Gear, needed for the codes, costs about 1.4 times the
-trapezoidal rule; `.option xtrtol=7` (half the run time) gives other codes under either rule and is not used
-(design failures, items 17, 21, 22); the comparator bench's slewing search takes 12 runs, not 16.
+2-core machine stays inside 120 min). Neither is met: the ramp takes over twice its budget, and CI is 3 min
+over on 8 cores and far over on 2. Wall times in the sign-off of ae481b4 (each run on one core while up to
+seven others share the machine): ramp 45 to 48 min a corner (2702 to 2862 s), sine 16 to 18 min a corner, the
+24 wake runs 2367 s together, the 120 comparator runs 3293 s together; the whole run 48 min and 344 min of
+CPU, so a 2-core machine would need about three hours. (The run of 6ec1513 took 75 min on the same machine; a
+few short development runs shared it, which does not account for all of the difference.) What dominates, from
+a profiled 62 us run at tt (trapezoidal rule, `.option acct`, development run): about 1,040 transistors in the
+core, device evaluation 75 % of the time, 4.8 Newton iterations a time point, 28 % of the time points
+rejected, and 390 accepted points each 4 us period, 340 of them within 100 ns of the two clock edges (the
+phase transitions, six decisions, the bit drivers and the switches). What changed this issue: Gear, needed for
+the codes, costs about 1.4 times the trapezoidal rule; `.option xtrtol=7` (half the run time) gives other
+codes under either rule and is not used (design failures, items 17, 21, 22); the comparator bench's slewing
+search takes 12 runs, not 16.
 
 ## Set-up
 
