@@ -46,7 +46,8 @@ figures of the whole table come from the runs listed in the README's results.
      - the sequencer's bench forces its terminal count at power-up (RTL and gates); the poweron bench ramps the
        supply over 20 us with PD low on the transistor converter
      - answered: logic bench 0 failures; poweron at tt: BIAS_OK at 13.3 us, VALID first high at 30.5 us, with
-       the first counted sample's code (`signoff sim ... poweron --corner tt`, 2026-12-22)
+       the first counted sample's code (`signoff sim ... poweron --corner tt`, 2026-12-22; the same figures on
+       2026-12-23 with the converter benches' Gear integration)
    * - DR4
      - every mismatch seed must hold, not the average
      - mid-code DNL budgeted at one sigma
