@@ -61,13 +61,14 @@ reason.
 The mismatch ramps (`make mc SEED=1` to `3`) have not been run: pending.
 
 Block figures with no row of their own (plan targets; from `signoff sim ... BENCH --corner C` at the four
-corners, 2026-12-22, and the Laufold crossings record): `noc_clkgen` non-overlap 58 to 99 ns, early lead 11 to
+corners, 2026-12-22, the Laufold crossings record, and where named the sign-off of ae481b4): `noc_clkgen` non-overlap 58 to 99 ns, early lead 11 to
 16 ns; `tgate_in1` sampling time constant 0.5 to 1.9 ns, in-loop switches at most 47.5 kohm; `ota_fc` 1.75 uA
 without its 0.5 uA bias, swing +-0.3 V at every corner; `bias_cgm` 0.40 to 0.65 uA into each OTA and 0.20 to
 0.33 uA into each comparator, BIAS_OK 0.05 to 0.11 us after PD falls, 0.06 to 3.8 nA powered down;
-`comparator_s1` 1.4 to 2.9 uA (mean of 30 samples at each corner), decision 0.6 to 2.4 ns after the amplify
-phase starts, a slewing input's error against the sampled charge at most 0.97 mV (30 samples at each corner) and
-0.125 to 0.625 mV at the crossings; later comparators hold their decisions through an input reversal 67 ns after
+`comparator_s1` 1.6 to 2.7 uA (mean of 30 samples at each corner), decision 0.6 to 2.4 ns after the amplify
+phase starts, a slewing input's error against the sampled charge at most 1.63 mV (ss_cold, sample 22; the
+plan's bound is 4 mV) over the 120 cmp runs of the sign-off of ae481b4, in 0.25 mV search steps (1.72 mV in
+62.5 uV steps in the clean-clone run of 69327e1), and 0.125 to 0.625 mV at the crossings; later comparators hold their decisions through an input reversal 67 ns after
 each decision (`signoff sim ... hold`, tt and ss_cold, 2026-12-23, and the crossings); the drawn stage 1
 31,483 um2 with 1,845 fF of extracted wiring.
 

@@ -125,7 +125,8 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    - in ngspice's control language, vectors made with `let` vanish at the next `tran`, and `<`, `>` in `let`
      lines are redirections: results kept in `set` variables, `lt`/`gt`.
    Result: slewing case within 0.97 mV of the sampled charge over 30 samples at four corners; sine 36.9, 34.8,
-   37.7 and 36.6 dB at tt, ss_cold, ss_hot, ff_hot on the schematic stage 1 (2026-12-23).
+   37.7 and 36.6 dB at tt, ss_cold, ss_hot, ff_hot on the schematic stage 1 (2026-12-23). The 120 cmp runs of
+   each clean-clone sign-off since read up to 1.72 mV (ss_cold, sample 22; Laufold review table, RV1).
 17. **`.option xtrtol=7` changes the codes.** The ramp at tt (extracted stage 1, the first-cut comparator) ran in
    12.5 min at trtol 7 against 41.8 min at trtol 1, but six codes differed and it had 4 non-monotonic steps
    where trtol 1 had none; with the redesigned comparator the sine at trtol 7 came out garbled (-4.3 dB at tt,
