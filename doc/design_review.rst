@@ -112,9 +112,10 @@ figures of the whole table come from the runs listed in the README's results.
        decision of the other sign, at 0.39 V/us); sine bench at every corner (row sine_sndr)
      - answered: slew_err_mv at most 1.72 mV over the 120 cmp runs (30 samples at four corners) of the
        clean-clone sign-off of 69327e1 (62.5 uV search steps) and 1.63 mV in that of ae481b4 (0.25 mV steps),
-       both at ss_cold, sample 22; 0.125 to 0.625 mV at the four crossings (Laufold crossings record); sine on the extracted stage 1 36.7 to 37.7 dB at four corners in
-       the clean-clone sign-off of 2026-12-23 (README), once the benches integrate with Gear and the sequencer's
-       bridge has one threshold (Laufold design failures, items 21 and 22)
+       both at ss_cold, sample 22; 0.125 to 0.625 mV at the four crossings (Laufold crossings record); sine on
+       the extracted stage 1 36.7 to 37.7 dB at four corners in the clean-clone sign-off of ae481b4
+       (2026-12-23, README), once the benches integrate with Gear and the sequencer's bridge has one threshold
+       (Laufold design failures, items 21 and 22)
    * - RV2
      - ss_cold and ss_hot, any deck with the core
      - every converter bench stopped at time zero
