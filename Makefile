@@ -27,7 +27,7 @@ help:
 	@echo "make logic               the sequencer's Icarus bench (prints failures = N)"
 	@echo "make sim CORNER=tt       the 256-sample ramp on the transistor converter; prints the codes"
 	@echo "make corners             the ramp at every corner: $(CORNERS)"
-	@echo "make mc SEED=1           the ramp at every corner with mismatch draw SEED (missing codes,"
+	@echo "make mc SEED=1           the ramp at every corner, two mismatch draws of seed SEED (missing codes,"
 	@echo "                         non-monotonic steps, ramp DNL)"
 	@echo "make wake CORNER=tt      power-down release to the first settled code, its six cases"
 	@echo "make sine|poweron|ota|cmp|bias|noc|pd|power CORNER=tt   one bench at one corner"
@@ -104,9 +104,12 @@ corners: ci-prep
 check-seed:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED must be a whole number, as in make mc SEED=1"; exit 2;; esac
 
-# One mismatch draw (sample 1 of seed SEED) at each corner: the whole ramp.
+# The whole ramp with mismatch at each corner. `signoff sim` takes no single sample (--samples is 0, or 2 or
+# more), so seed SEED gives two draws, samples SEED*10000+1 and +2, beside the corner's nominal run; the three
+# run at once (-j 3), and the corners one after the other. Each run prints missing codes, non-monotonic steps
+# and ramp DNL.
 mc: check-seed ci-prep
-	@for c in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$c --samples 1 --seed $(SEED) \
+	@for c in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$c --samples 2 --seed $(SEED) -j 3 \
 	  --out $(BUILD)/runs/mc$(SEED)_$$c || exit 1; done
 
 wake sine poweron ota cmp bias noc pd power: check-corner ci-prep

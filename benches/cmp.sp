@@ -8,8 +8,11 @@ cmp: comparator_s1 behind stage 1's sample-and-hold, and comparator: offsets, de
 * has its own current.
 * Later comparator (comparator): inputs through 50 kOhm onto 100 fF, as a later stage's switch and capacitor
 * drive it; LAT rises at 50 ns and 2.05 us.
-* Every decision run takes at most 2 ns a step with trtol = 1 (1 ns steps at the default trtol resolved a
-* few-mV latch input wrongly; 2 ns with trtol = 1 gave the same thresholds as 0.2 ns steps).
+* Every decision run takes at most 5 ns a step with trtol = 1 (1 ns steps at the default trtol resolved a
+* few-mV latch input wrongly; 2 ns with trtol = 1 gave the same thresholds as 0.2 ns steps; 5 ns gave the same
+* 30 mismatch samples at ss_cold as 2 ns, each offset within one search step (62.5 uV), sigma 1.284 and
+* 2.026 mV against 1.283 and 2.031, every slewing error equal but one (0.875 against 1.125 mV), in a third
+* less time: signoff sim at ss_cold, 2026-12-23).
 *
 * 1. Offsets: binary search on the differential input, 10 steps over +-32 mV (62.5 uV), one decision each:
 *    stage 1 holds at 50 ns and latches at 112 ns, the later comparator latches at 50 ns; read at 190 ns.
@@ -139,7 +142,7 @@ while k < 10
   alterparam d2 = $m2
   alterparam od = 0
   reset
-  tran 0.1n 200n 0 2n
+  tran 0.1n 200n 0 5n
   let qa1 = -9
   let qa2 = -9
   let qbb1 = -9
@@ -183,7 +186,7 @@ alterparam d1 = $o1
 alterparam d2 = $o2
 alterparam od = 1m
 reset
-tran 0.1n 2.6u 0 2n
+tran 0.1n 2.6u 0 5n
 let tlat1 = -9
 let tlat2 = -9
 let tq1 = -9
@@ -239,7 +242,7 @@ set kick2 = $&kick2
 * ---- decision time, Q falling (QB rising)
 alterparam od = -1m
 reset
-tran 0.1n 2.6u 0 2n
+tran 0.1n 2.6u 0 5n
 let tlat1 = -9
 let tlat2 = -9
 let tqb1 = -9
@@ -298,7 +301,7 @@ foreach dd 1 -1
     alterparam dirn = $dd
     alterparam xs = $mm
     reset
-    tran 0.1n 2.7u 0 2n
+    tran 0.1n 2.7u 0 5n
     let qv = -9
     let qbv = -9
     let xat = 9

@@ -164,8 +164,11 @@ figures of the whole table come from the runs listed in the README's results.
      - serious
      - `.option xtrtol=7` was compared and rejected: the same record gave other codes at trtol 7 under the
        trapezoidal rule and under Gear (Laufold design failures, items 17 and 22); Gear, needed for the codes,
-       costs about 1.4 times the run time; the slewing search of the cmp bench takes 12 runs, not 16. What
-       dominates is in the README (simulation time); no fix that keeps the codes has been found yet
+       costs about 1.4 times the run time; the slewing search of the cmp bench takes 12 runs, not 16, and its
+       decision runs 5 ns steps, not 2. `bypass=1` (1.36 times faster) and `bypass=1 chgtol=1e-13` (2.3 times)
+       were compared on the whole sine and rejected: other codes at tt and ss_cold (up to 14 LSB at ss_cold).
+       What dominates is in the README (simulation time): three bursts of 50 to 90 time points at each clock
+       edge, at the phase transitions; no fix that keeps the codes has been found yet
      - each bench's wall time in the CI log
      - open: the ramp takes 45 to 48 min a corner on one core and CI 48 min on 8 cores (sign-off of ae481b4,
        2026-12-23), about 344 min of CPU, so a 2-core machine would not finish in 120 min (README)

@@ -89,6 +89,23 @@ the codes, costs about 1.4 times the trapezoidal rule; `.option xtrtol=7` (half 
 codes under either rule and is not used (design failures, items 17, 21, 22); the comparator bench's slewing
 search takes 12 runs, not 16.
 
+Further attempts to win time back without changing a code (development runs, 2026-12-23: the decks of the
+sign-off of 484bae5 rerun with one option line changed; the unchanged deck, rerun so, gave that sign-off's
+codes exactly):
+- 62 us at tt (wake-up and 8 conversions), five runs at a time: Gear as signed off 184 s, with `bypass=1` 132 s,
+  `chgtol=1e-13` 113 s, `reltol=2e-3` 172 s, `xtrtol=2` 155 s.
+- The whole sine with `bypass=1`: 1.36 times faster, but 2 codes at tt and 3 at ss_cold differ by 1 LSB (SNDR
+  36.75 and 37.66 dB against 36.79 and 37.54). With `bypass=1 chgtol=1e-13`: 2.3 times faster, the same codes
+  at tt, but at ss_cold 4 codes differ, one by 14 LSB (21.7 dB), and ss_hot falls to 22.8 dB. Neither keeps
+  the record's codes, so neither is used.
+- Where the time points fall (62 us at tt, Gear, every point written): 578 a 4 us period. Each clock edge brings
+  three bursts of 50 to 90 points, each a few nanoseconds long: CLK, CLKG and the early phase (0 to 10 ns after
+  CLK), the sampling phase's fall (18 ns) and the other phase's rise (78 ns); the rest of each half period takes
+  about 35. The cost is set by the six phase transitions a period and the devices that switch at each, so a
+  saving needs a circuit with fewer of either: the next attempt.
+- The comparator bench's decision runs take at most 5 ns a step (2 ns before): the same offsets to within one
+  search step and a third less time (`benches/cmp.sp`'s header has the comparison).
+
 ## Set-up
 
 The project needs `signoff`, the sign-off tool of this workplace: it judges every row of the specification;
@@ -100,9 +117,11 @@ Yosys, Magic, Netgen, KLayout and Python 3 with pytest.
 - The tests (what CI runs): `bash .ci/run`
 
 Other targets: `make help`. `make corners` runs the ramp at the four corners, `make mc SEED=N` the ramp with
-mismatch draw N at each; `make wake`, `make sine`, `make ota`, `make cmp`, `make bias`, `make noc`, `make pd`,
-`make power`, `make poweron` run one bench at `CORNER`; `make stage1` draws stage 1 and extracts it; `make test`
-runs pytest and the sequencer's Icarus bench on its RTL and its gate netlist; `make signoff` runs every row.
+two mismatch draws of seed N at each (samples N*10000+1 and +2, with the corner's nominal run beside them:
+`signoff sim` takes no single sample); `make wake`, `make sine`, `make ota`, `make cmp`, `make bias`, `make
+noc`, `make pd`, `make power`, `make poweron` run one bench at `CORNER`; `make stage1` draws stage 1 and
+extracts it; `make test` runs pytest and the sequencer's Icarus bench on its RTL and its gate netlist; `make
+signoff` runs every row.
 
 ## Files
 
