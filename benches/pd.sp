@@ -13,7 +13,9 @@ VINP INPS 0 0.9
 VINN INNS 0 0.9
 XDUT INP INN VREFP VREFN VCM CLK PD D5 D4 D3 D2 D1 D0 VALID VDD VSS laufold
 
-.option klu
+* trtol 1: at ngspice's default of 7 (no XSPICE device here) the steps across a CLK edge let the gate-level
+* flip-flops change state with no clock edge (Laufold design failures, item 13)
+.option klu trtol=1
 .control
 set num_threads=1
 save i(vdd) valid

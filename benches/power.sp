@@ -14,7 +14,9 @@ VINP INPS 0 SIN(0.9 0.245 9.765625k)
 VINN INNS 0 SIN(0.9 -0.245 9.765625k)
 XDUT INP INN VREFP VREFN VCM CLK PD D5 D4 D3 D2 D1 D0 VALID VDD VSS laufold
 
-.option klu
+* trtol 1: at ngspice's default of 7 (no XSPICE device here) the steps across a CLK edge let the gate-level
+* flip-flops change state with no clock edge (Laufold design failures, item 13)
+.option klu trtol=1
 .control
 set num_threads=1
 save vdd i(vdd) i(vrp) i(vrn) i(vcm) valid

@@ -129,10 +129,12 @@ figures of the whole table come from the runs listed in the README's results.
      - no transistor figure for wake-up
      - serious
      - the wake deck co-simulates the RTL, one run for each wake_case; the gate netlist passes the sequencer's own
-       bench in Icarus on the kit's cell models (`make logic` prints the failures of both); what made the first
-       wake runs see D change at CLKG rising was not found (Laufold design failures, item 13)
-     - wake bench (row wake_time); logic bench (failures_rtl, failures_gates)
-     - answered; the cause of the first wake runs' wrong edge is open
+       bench in Icarus on the kit's cell models (`make logic` prints the failures of both); the first wake runs'
+       wrong edge was ngspice's default trtol of 7 in a deck with no XSPICE device: steps of 0.5 ns across a
+       CLK edge let flip-flops change state with no clock edge; the power and power-down benches, which run
+       the gate netlist, now run at trtol 1 (Laufold design failures, items 9 and 13)
+     - wake bench (row wake_time); logic bench (failures_rtl, failures_gates); power and power-down benches
+     - answered; the power and power-down rows rerun at trtol 1 at tt only
    * - RV4
      - `res_xhigh_po` in `bias_cgm`
      - the bias resistor had no temperature coefficient in simulation

@@ -12,8 +12,9 @@ synth -top laufold_seq -flatten
 dfflibmap -liberty $lib -dont_use *lpflow*
 abc -liberty $lib -dont_use *lpflow*
 opt_clean -purge
-# The gated clock drives 13 flip-flops and the clock generator: the and2_0 that abc picks gave edges so slow
-# that the counter's flip-flops clocked at different times and missed counts (Laufold design failures, item 9).
+# The gated clock drives 19 flip-flops and the clock generator: a strong driver, and2_4, in place of the and2_0
+# that abc picks. (The missed counts once blamed on and2_0 came from the simulator's steps; Laufold design
+# failures, items 9 and 13.)
 chtype -set sky130_fd_sc_hd__and2_4 w:CLKG %x:+\[X\] t:sky130_fd_sc_hd__and2_* %i
 stat -liberty $lib
 # The same gate netlist as Verilog, for the sequencer's own Icarus bench on the kit's cell models

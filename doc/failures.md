@@ -59,12 +59,11 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
 9. **The gate-level sequencer never raised VALID.** In the wake bench (the macro with the sequencer's gate netlist
    on the kit's cell transistors, 2026-12-22, tt) codes came out but VALID stayed low. The three count
    flip-flops, probed: count.0 toggled, count.1 and count.2 missed their updates, so the count never reached 4.
-   Cause: abc mapped the clock gate's AND to `and2_0`, the weakest cell, which drives 13 flip-flops and the clock
-   generator: its slow edge clocked the flip-flops at different times and the later ones saw their inputs
-   already changed (hold race). Fix: the synthesis script swaps the cell that drives CLKG to `and2_4`
-   (`flow/synth_spice.tcl`). The routed flow (not built) will need a clock tree for the same reason. Still open in
-   the wake runs: the gate-level flip-flops change D at the first gated-clock rising edge, even at 10 ns steps,
-   so the wake post refuses every run (signoff/pending, wake_time).
+   Taken then for a hold race on the slow edge of the `and2_0` that abc picked for the clock gate; the synthesis
+   script swaps that cell to `and2_4` (`flow/synth_spice.tcl`). The cause was item 13's: rerun on the netlist
+   with `and2_0` (7b68412's deck, run 0, tt, 2026-12-23), count.0 fell at a CLK falling edge (22.5 us) under
+   the deck's trtol of 7 and counted 1, 2, 3, 4 on CLKG rising with VALID at 26.5 us under trtol 1. The `and2_4`
+   stays (a strong driver for 19 flip-flops and the clock generator costs nothing); no hold race has been shown.
 
 10. **Every converter bench stopped at time zero at ss; the non-overlap was a third of the plan's.** (Item 4's
    open end; design review RV2.) The clock generator's starving NMOS, `nfet_01v8` at W = 0.42 um and L = 20 um,
@@ -87,12 +86,28 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    RTL, with none, had). Fix: the checker reads D and VALID on CLK rising, as a user does, half a period after they
    change; the RTL and the gate netlist then give 0 failures (`make logic`, 2026-12-22).
 13. **The gate-level sequencer in the first wake bench: D seen changing at the gated clock's rising edge.** (Item 9's
-   open end; design review RV3.) Not reproduced in isolation: the gate netlist passes the sequencer's own bench in
-   Icarus on the kit's cell models (item 12), and alone on the kit's transistors (a development deck in build/dev,
-   CLK and decisions from ideal sources, tt, 60 us) it changes D and VALID only at CLK falling. The wake bench now
-   co-simulates the RTL, one run for each wake case (signoff's `at`), so that no bench reads D from the gate
-   netlist; the power and power-down benches, which still run it, read no code. What made the first wake runs see
-   D move at CLKG rising was not found.
+   open end; design review RV3.) Cause: the simulator's step control, not the netlist or the post. The wake deck
+   of 7b68412 held no XSPICE device, so ngspice kept its default trtol of 7, and with its 0.25 us step it
+   crossed each 2 ns CLK edge in steps of 0.5 to 0.6 ns. Within one such step the storage nodes of flip-flops
+   whose clock had not moved went to the other state. Rerun of run 0 (PD released at 7.55 us, +4 mV, floating
+   nodes at 0 V; tt, 2026-12-23), output flip-flop D4 (`dfrtn_1`), step 12.5006 to 12.5011 us: CLKG at 0.15 V
+   and the cell's internal clocks unchanged (1.80 V, 0 V), yet its master node fell from 1.80 to 0.16 V,
+   its slave node rose from 0 to 1.48 V and D4 rose to 1.76 V; D2 and D0 did the same. In the same run
+   `cap_fall`, a falling-edge flip-flop, was set at CLK rising (8.5 us), and over 44 us VALID rose at
+   30.5 us, one period late. Gear, and Sparse in place of KLU, gave the same kind of flips. Time points
+   forced every 10 ps across the clock edges (trapezoidal or Gear), or `.option trtol=1` (steps of 60 to
+   260 ps across the edge), remove all of them: D and VALID change only at CLKG falling, and 7b68412's post
+   takes the record (run 0 over 44 us: t_wake 21.0 us at trtol 1, 25.0 us with forced points). Why the
+   development deck of the sequencer alone (1 ns step bound, trtol 7) did not show it was not examined. Main's
+   gate netlist has the same cells and nets, and main's power deck (cut to 19 us, tt) shows the same
+   flips under trtol 7: count bits set before CLKG rose (4.5 us), D changed at CLKG rising (4.5 and
+   8.5 us), and VALID had not risen by 19 us; under trtol 1 it counts on CLKG rising, changes D only at
+   CLKG falling and raises VALID at 18.5 us, as its RTL. In main's power-down deck (cut to 24 us, trtol 7)
+   the clock gate's latch, closed and holding EN = 0, flipped at CLK rising (4.5 us) and let one CLKG pulse
+   through while powered down. Fix: the benches that run the gate netlist on transistors without an XSPICE
+   device (power, power-down) run at trtol 1, as the co-simulated benches already do (item 17, kit notes);
+   at tt the power-down current is then 15.6 nA and the active power 37.1 uW, VALID high at the end
+   (`signoff sim ... pd` and `... power --corner tt`, 2026-12-23); the other corners are not rerun yet.
 14. **A co-simulated run voided by "time reversal in Icarus Shim VPI".** The first sine run at tt (2026-12-22) printed
    "XSPICE time is behind vtime" and three "Error: time reversal" lines at 288.5 us: ngspice rejected an analog
    step just after a CLK edge reached the sequencer and backed up 0.9 ns, behind the time to which Icarus had
