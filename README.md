@@ -58,7 +58,20 @@ reason.
 | sequencer bench failures, RTL and gate netlist | 0 | 0 and 0 | | | | met |
 | sequencer flow slack, DRC | >= 0 ns, 0 | flow not built | | | | pending |
 
-The mismatch ramps (`make mc SEED=1` to `3`) have not been run: pending.
+Mismatch ramps: `make mc SEED=1` (the ramp with mismatch draws 10001 and 10002 beside the nominal run at
+each corner), run from a clean checkout of 00983e6 with the mc target of 0e88e0b, 2026-12-23, six runs at a
+time on 8 cores, 38 to 44 min a corner. Each cell gives missing codes / non-monotonic steps / ramp DNL (LSB):
+
+| draw | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| nominal | 0 / 0 / 0.22 | 0 / 3 / 0.30 | 0 / 0 / 0.22 | 0 / 0 / 0.22 |
+| 10001 | 0 / 0 / 0.29 | 0 / 5 / 0.48 | 0 / 1 / 0.29 | 0 / 1 / 0.48 |
+| 10002 | 0 / 1 / 0.48 | 0 / 2 / 0.48 | 0 / 1 / 0.48 | 0 / 0 / 0.48 |
+
+No draw misses a code and every ramp DNL is under 0.5 LSB, but six of the eight draws fall somewhere: spikes
+of 1 to 3 codes at code transitions (design failures, item 24). The nominal runs give the sign-off's figures
+exactly. The rows judge the nominal run alone, so these falls fail no row, and they are listed here as misses
+of the design. Seeds 2 and 3 have not been run (24 more ramps): pending.
 
 Block figures with no row of their own (plan targets; from `signoff sim ... BENCH --corner C` at the four
 corners, 2026-12-22, the Laufold crossings record, and where named the sign-off of ae481b4): `noc_clkgen` non-overlap 58 to 99 ns, early lead 11 to

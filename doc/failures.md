@@ -211,3 +211,14 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    decision with one solution, charged on a capacitor behind switches that are off and buffered by inverters
    (drawn on the branch `later`, not yet run on the converter), or a time step limit around the decisions if
    its cost allows.
+24. **With mismatch the ramp falls at code transitions.** `make mc SEED=1` (README, 2026-12-23): six of the
+   eight mismatch draws give 1 to 5 non-monotonic steps, spikes of 1 to 3 codes at a code transition (for
+   example 37, 38, 38, 35, 38 at tt, draw 10002), where the nominal runs give none but ss_cold's three.
+   Most of the falls sit on the Gray bits of stages 4 to 6. The tt spike, rerun with the stages' residues and
+   decisions saved (the same deck to 660 us, development run): the sample taken at 642.5 us reached stage 4
+   with its input at -0.340 V, and stage 4's comparator latched 0 at PH2E falling (648.505 us), as its
+   neighbours did; 66 ns later, in the non-overlap, with no phase switching, Q4 rose from 0 to 1.66 V and
+   stage 4's input nodes moved by +0.30 V (differential), both within one 1.6 ns time step (after a 10.8 ns
+   one). Stage 4 then amplified with the wrong sign and the bits behind it followed. This is item 23's jump of
+   a held decision, and items 13 and 21 met the same kind of one-step flip of a latch. Not fixed yet; the
+   attempts listed under item 23 apply.
