@@ -134,7 +134,7 @@ figures of the whole table come from the runs listed in the README's results.
        CLK edge let flip-flops change state with no clock edge; the power and power-down benches, which run
        the gate netlist, now run at trtol 1 (Laufold design failures, items 9 and 13)
      - wake bench (row wake_time); logic bench (failures_rtl, failures_gates); power and power-down benches
-     - answered; the power and power-down rows rerun at trtol 1 at tt only
+     - answered; the power and power-down rows rerun at trtol 1 at every corner in the sign-off of da043b1
    * - RV4
      - `res_xhigh_po` in `bias_cgm`
      - the bias resistor had no temperature coefficient in simulation
@@ -172,8 +172,8 @@ figures of the whole table come from the runs listed in the README's results.
        What dominates is in the README (simulation time): three bursts of 50 to 90 time points at each clock
        edge, at the phase transitions; no fix that keeps the codes has been found yet
      - each bench's wall time in the CI log
-     - open: the ramp takes 45 to 48 min a corner on one core and CI 48 min on 8 cores (sign-off of ae481b4,
-       2026-12-23), about 344 min of CPU, so a 2-core machine would not finish in 120 min (README)
+     - open: the ramp takes 42 to 44 min a corner on one core; CI 44 min on 8 cores, inside its 45, but 308 min
+       of CPU, so a 2-core machine would not finish in 120 min (sign-off of da043b1, 2026-12-23; README)
    * - RV8
      - only a missing code (DNL -1) was tested
      - the DNL test could not see a factor of 2

@@ -16,8 +16,10 @@ time step, and the old bridge's undefined band made the sequencer clock twice on
 items 21 and 22). Every row built so far is met at every corner but one: the ramp's non-monotonic steps at
 ss_cold (3; one of them is a held decision that still jumps in one step under Gear, item 23). Still open, each on
 `signoff/pending` with its reason: that row, the model and its rows, the sequencer's flow, the datasheet, the
-planted faults, the mismatch ramps (`make mc`) and level-crossing sampling; and, with no row of their own, the
-simulation-time budgets (below).
+planted faults, the mismatch ramps' seeds 2 and 3 and level-crossing sampling; and, with no row of their own,
+the simulation-time budgets (below) and the falls of the mismatch ramps (held decisions that jump, item 24).
+The power and power-down benches, which run the sequencer's gate netlist on transistors, integrate at trtol 1:
+at ngspice's default of 7 their flip-flops changed state with no clock edge (item 13, design review RV3).
 
 ```
  INP,INN ─▶ STAGE1 ─▶ STAGE2 ─▶ STAGE3 ─▶ STAGE4 ─▶ STAGE5 ─▶ CMP6
@@ -31,10 +33,12 @@ simulation-time budgets (below).
 ## Results
 
 Each row of the specification with its limit and the figure at each corner. Unless a row says otherwise, the
-figures come from the clean-clone sign-off of commit ae481b4 (`bash .ci/run` with an empty HOME, 2026-12-23,
-48 min on 8 cores, SIGNOFF OPEN; its log prints each bench's wall time), in which every converter row
-simulates stage 1's extracted netlist (capacitance only) with every other block on its schematic; the run of
-commit 6ec1513 before it gave the same figures, row for row. Rows not met are on `signoff/pending` with their
+figures come from the clean-clone sign-off of commit da043b1 (`bash .ci/run` with an empty HOME, 2026-12-23,
+44 min on 8 cores, SIGNOFF OPEN; its log prints each bench's wall time), in which every converter row
+simulates stage 1's extracted netlist (capacitance only) with every other block on its schematic. The
+sign-offs of ae481b4 and 6ec1513 before it gave the same figures for every row but three: the comparator
+offsets (its decision runs now take 5 ns steps, not 2) and powered-down current and active power (their
+benches now integrate at trtol 1, design failures, item 13). Rows not met are on `signoff/pending` with their
 reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
@@ -49,11 +53,11 @@ reason.
 | stage 1's loop on its extracted netlist (`signoff/stage1.toml`, same run) | >= 60 deg | 87.4 | 90.8 | 89.3 | 86.9 | met |
 | OTA common-mode phase margin | >= 60 deg | 87.6 | 87.9 | 88.0 | 87.5 | met |
 | bias start-up to 0.5 % | <= 3 us | 2.06 | 2.26 | 2.22 | 1.87 | met |
-| comparator offset sigma, stage 1 (30 samples) | <= 4 mV | 1.36 | 1.28 | 1.28 | 1.88 | met |
-| comparator offset sigma, later (30 samples) | <= 6 mV | 1.98 | 2.03 | 2.02 | 1.93 | met |
+| comparator offset sigma, stage 1 (30 samples) | <= 4 mV | 1.36 | 1.28 | 1.28 | 1.89 | met |
+| comparator offset sigma, later (30 samples) | <= 6 mV | 1.98 | 2.03 | 2.03 | 1.94 | met |
 | wake-up to 1 LSB, worst of the six cases | <= 24 us | 22 | 22 | 22 | 22 | met (19 to 22 us over the cases at each corner) |
-| powered-down current | <= 1000 nA at ff_hot (200 nA stretch at tt) | 14.6 (stretch) | | | 202 | met |
-| active power, tt | <= 70 uW | 38.6 | | | | met (the bench is good to about +-2 uW: its 0.1 us steps make the supply current ring) |
+| powered-down current | <= 1000 nA at ff_hot (200 nA stretch at tt) | 15.6 (stretch) | | | 210 | met |
+| active power, tt | <= 70 uW | 37.1 | | | | met (the bench is good to about +-2 uW: its 0.1 us steps make the supply current ring) |
 | model residue gain, thresholds | 0.5 %, 0.25 LSB | model not built | | | | pending |
 | sequencer bench failures, RTL and gate netlist | 0 | 0 and 0 | | | | met |
 | sequencer flow slack, DRC | >= 0 ns, 0 | flow not built | | | | pending |
@@ -88,19 +92,20 @@ each decision (`signoff sim ... hold`, tt and ss_cold, 2026-12-23, and the cross
 ### Simulation time (design review RV7)
 
 Budgets of the issue: the ramp at most 20 min a corner on one core, CI at most 45 min on 8 cores (so that a
-2-core machine stays inside 120 min). Neither is met: the ramp takes over twice its budget, and CI is 3 min
-over on 8 cores and far over on 2. Wall times in the sign-off of ae481b4 (each run on one core while up to
-seven others share the machine): ramp 45 to 48 min a corner (2702 to 2862 s), sine 16 to 18 min a corner, the
-24 wake runs 2367 s together, the 120 comparator runs 3293 s together; the whole run 48 min and 344 min of
-CPU, so a 2-core machine would need about three hours. (The run of 6ec1513 took 75 min on the same machine; a
-few short development runs shared it, which does not account for all of the difference.) What dominates, from
-a profiled 62 us run at tt (trapezoidal rule, `.option acct`, development run): about 1,040 transistors in the
-core, device evaluation 75 % of the time, 4.8 Newton iterations a time point, 28 % of the time points
-rejected, and 390 accepted points each 4 us period, 340 of them within 100 ns of the two clock edges (the
-phase transitions, six decisions, the bit drivers and the switches). What changed this issue: Gear, needed for
-the codes, costs about 1.4 times the trapezoidal rule; `.option xtrtol=7` (half the run time) gives other
-codes under either rule and is not used (design failures, items 17, 21, 22); the comparator bench's slewing
-search takes 12 runs, not 16.
+2-core machine stays inside 120 min). Only the second is met, narrowly: the ramp takes over twice its budget,
+and the CPU time is far over what 2 cores give in 120 min. Wall times in the sign-off of da043b1 (each run on
+one core while up to seven others share the machine): ramp 42 to 44 min a corner (2500 to 2611 s), sine 14 to
+15 min a corner (815 to 918 s), the 24 wake runs 2305 s together, the 120 comparator runs 2140 s together,
+active power 329 s; the whole run 44 min (the sign-off itself 2613 s) and 308 min of CPU, so a 2-core machine
+would need about two and a half hours. The sign-off of ae481b4 before it took 48 min and 344 min of CPU (its
+comparator runs 3293 s); the run of 6ec1513 took 75 min on the same machine while a few short development runs
+shared it. What dominates, from a profiled 62 us run at tt (trapezoidal rule, `.option acct`, development
+run): about 1,040 transistors in the core, device evaluation 75 % of the time, 4.8 Newton iterations a time
+point, 28 % of the time points rejected, and 390 accepted points each 4 us period, 340 of them within 100 ns
+of the two clock edges (the phase transitions, six decisions, the bit drivers and the switches). What changed
+this issue: Gear, needed for the codes, costs about 1.4 times the trapezoidal rule; `.option xtrtol=7` (half
+the run time) gives other codes under either rule and is not used (design failures, items 17, 21, 22); the
+comparator bench's slewing search takes 12 runs, not 16.
 
 Further attempts to win time back without changing a code (development runs, 2026-12-23: the decks of the
 sign-off of 484bae5 rerun with one option line changed; the unchanged deck, rerun so, gave that sign-off's

@@ -107,7 +107,8 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    through while powered down. Fix: the benches that run the gate netlist on transistors without an XSPICE
    device (power, power-down) run at trtol 1, as the co-simulated benches already do (item 17, kit notes);
    at tt the power-down current is then 15.6 nA and the active power 37.1 uW, VALID high at the end
-   (`signoff sim ... pd` and `... power --corner tt`, 2026-12-23); the other corners are not rerun yet.
+   (`signoff sim ... pd` and `... power --corner tt`, 2026-12-23), and 210 nA powered down at ff_hot in the
+   clean-clone sign-off of da043b1.
 14. **A co-simulated run voided by "time reversal in Icarus Shim VPI".** The first sine run at tt (2026-12-22) printed
    "XSPICE time is behind vtime" and three "Error: time reversal" lines at 288.5 us: ngspice rejected an analog
    step just after a CLK edge reached the sequencer and backed up 0.9 ns, behind the time to which Icarus had
@@ -219,6 +220,11 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    with its input at -0.340 V, and stage 4's comparator latched 0 at PH2E falling (648.505 us), as its
    neighbours did; 66 ns later, in the non-overlap, with no phase switching, Q4 rose from 0 to 1.66 V and
    stage 4's input nodes moved by +0.30 V (differential), both within one 1.6 ns time step (after a 10.8 ns
-   one). Stage 4 then amplified with the wrong sign and the bits behind it followed. This is item 23's jump of
-   a held decision, and items 13 and 21 met the same kind of one-step flip of a latch. Not fixed yet; the
-   attempts listed under item 23 apply.
+   one). Stage 4 then amplified with the wrong sign and the bits behind it followed. The same deck rerun with
+   time points forced at most 1 ns apart from 648.50 to 648.62 us (the corners of a PWL source joined to
+   nothing but a resistor, so the circuit is unchanged; development run, 2026-12-23): Q4 stays 0 and the code
+   stays 38, so the flip is the simulator's, not the circuit's. This is item 23's jump of a held decision, and
+   items 13 and 21 met the same kind of one-step flip of a latch. Not fixed yet: the ramp row that it touches
+   has had its three recorded attempts, so the next attempt (time points bounded in the quiet part of each
+   half period after the decisions, or item 23's held decision with one solution) waits until the rest of
+   the specification is built.
