@@ -75,7 +75,20 @@ time on 8 cores, 38 to 44 min a corner. Each cell gives missing codes / non-mono
 No draw misses a code and every ramp DNL is under 0.5 LSB, but six of the eight draws fall somewhere: spikes
 of 1 to 3 codes at code transitions (design failures, item 24). The nominal runs give the sign-off's figures
 exactly. The rows judge the nominal run alone, so these falls fail no row, and they are listed here as misses
-of the design. Seeds 2 and 3 have not been run (24 more ramps): pending.
+of the design.
+
+`make mc SEED=2` (draws 20001 and 20002), run from a clean checkout of acdeaf2, 2026-12-23, all twelve runs at
+once on 8 cores; nine had finished when this was written, the other three (tt 20002, ff_hot 20001, the
+ss_cold nominal) had not, and have no figure here:
+
+| draw | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| nominal | 0 / 0 / 0.22 | not finished | 0 / 0 / 0.22 | 0 / 0 / 0.22 |
+| 20001 | 0 / 0 / 0.22 | 0 / 6 / 0.56 | 0 / 0 / 0.22 | not finished |
+| 20002 | not finished | 0 / 4 / 0.29 | 0 / 0 / 0.29 | 0 / 0 / 0.29 |
+
+No code is missing; ss_cold's two draws fall 6 and 4 times, spikes of 1 to 8 codes, and draw 20001's ramp
+DNL, 0.56 LSB, is over the 0.5 LSB that the model's DNL row will judge. Seed 3 has not been run: pending.
 
 Block figures with no row of their own (plan targets; from `signoff sim ... BENCH --corner C` at the four
 corners, 2026-12-22, the Laufold crossings record, and where named the sign-off of ae481b4): `noc_clkgen` non-overlap 58 to 99 ns, early lead 11 to
