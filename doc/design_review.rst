@@ -134,7 +134,8 @@ figures of the whole table come from the runs listed in the README's results.
        CLK edge let flip-flops change state with no clock edge; the power and power-down benches, which run
        the gate netlist, now run at trtol 1 (Laufold design failures, items 9 and 13)
      - wake bench (row wake_time); logic bench (failures_rtl, failures_gates); power and power-down benches
-     - answered; the power and power-down rows rerun at trtol 1 at every corner in the sign-off of da043b1
+     - answered; the power and power-down rows rerun at trtol 1 at their rows' corners (tt; tt and ff_hot) in
+       the sign-off of da043b1
    * - RV4
      - `res_xhigh_po` in `bias_cgm`
      - the bias resistor had no temperature coefficient in simulation

@@ -132,8 +132,8 @@ codes exactly):
 - Where the time points fall (62 us at tt, Gear, every point written): 578 a 4 us period. Each clock edge brings
   three bursts of 50 to 90 points, each a few nanoseconds long: CLK, CLKG and the early phase (0 to 10 ns after
   CLK), the sampling phase's fall (18 ns) and the other phase's rise (78 ns); the rest of each half period takes
-  about 35. The cost is set by the six phase transitions a period and the devices that switch at each, so a
-  saving needs a circuit with fewer of either: the next attempt.
+  about 35. So most of the time goes to the six phase transitions a period and the devices that switch at
+  each; a circuit with fewer of either is the next thing to try (not tried yet).
 - The comparator bench's decision runs take at most 5 ns a step (2 ns before): the same offsets to within one
   search step and a third less time (`benches/cmp.sp`'s header has the comparison).
 

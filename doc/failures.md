@@ -223,8 +223,9 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    one). Stage 4 then amplified with the wrong sign and the bits behind it followed. The same deck rerun with
    time points forced at most 1 ns apart from 648.50 to 648.62 us (the corners of a PWL source joined to
    nothing but a resistor, so the circuit is unchanged; development run, 2026-12-23): Q4 stays 0 and the code
-   stays 38, so the flip is the simulator's, not the circuit's. This is item 23's jump of a held decision, and
+   stays 38, so this flip is the simulator's, not the circuit's. This is item 23's jump of a held decision, and
    items 13 and 21 met the same kind of one-step flip of a latch. Not fixed yet: the ramp row that it touches
    has had its three recorded attempts, so the next attempt (time points bounded in the quiet part of each
    half period after the decisions, or item 23's held decision with one solution) waits until the rest of
-   the specification is built.
+   the specification is built. `make mc SEED=2` (nine of its twelve runs, README): ss_cold's two draws fall 6
+   and 4 times, spikes of up to 8 codes; those falls were not rerun with probes, so their cause is not shown.
