@@ -18,13 +18,15 @@ HD         := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 HD_LIB     := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE   := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: help netlists gates cosim logic logic-bench sim corners mc wake sine poweron ota cmp bias noc pd \
+.PHONY: help netlists gates cosim logic logic-bench model-vvp model-check sim corners mc wake sine poweron ota cmp bias noc pd \
         power test ci-prep check-corner check-seed signoff clean stage1 crossings
 
 help:
 	@echo "make netlists            leaf netlists from xschem into $(NETDIR)/"
 	@echo "make gates               the sequencer's gate netlist (Yosys write_spice) into $(BUILD)/gates/"
-	@echo "make logic               the sequencer's Icarus bench (prints failures = N)"
+	@echo "make logic               the sequencer's Icarus bench on the core's model (prints failures = N)"
+	@echo "make model-check         the core's real-number model: ramp, sine, residue and thresholds on"
+	@echo "                         MODEL_PARAMS (default model/ideal.params)"
 	@echo "make sim CORNER=tt       the 256-sample ramp on the transistor converter; prints the codes"
 	@echo "make corners             the ramp at every corner: $(CORNERS)"
 	@echo "make mc SEED=1           the ramp at every corner, two mismatch draws of seed SEED (missing codes,"
@@ -67,7 +69,8 @@ $(BUILD)/logic/laufold_seq_cosim.vvp: rtl/laufold_seq.sv benches/laufold_seq_cos
 	@mkdir -p $(@D)
 	iverilog -g2012 -s laufold_seq_cosim -o $@ $^
 
-$(BUILD)/logic/tb_laufold_seq.vvp: rtl/laufold_seq.sv benches/logic/tb_laufold_seq.sv
+# The sequencer's bench drives the sequencer from the core's real-number model (model/laufold_model.sv).
+$(BUILD)/logic/tb_laufold_seq.vvp: rtl/laufold_seq.sv model/laufold_model.sv benches/logic/tb_laufold_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s tb_laufold_seq -o $@ $^
 
@@ -75,7 +78,8 @@ $(BUILD)/logic/tb_laufold_seq.vvp: rtl/laufold_seq.sv benches/logic/tb_laufold_s
 HD_V := $(HD)/verilog
 $(BUILD)/gates/laufold_seq_gates.v: $(BUILD)/gates/laufold_seq.spice
 
-$(BUILD)/logic/tb_laufold_seq_gates.vvp: $(BUILD)/gates/laufold_seq_gates.v benches/logic/tb_laufold_seq.sv
+$(BUILD)/logic/tb_laufold_seq_gates.vvp: $(BUILD)/gates/laufold_seq_gates.v model/laufold_model.sv \
+                                          benches/logic/tb_laufold_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tb_laufold_seq -o $@ \
 	  $(HD_V)/primitives.v $(HD_V)/sky130_fd_sc_hd.v $^ 2> $(BUILD)/logic/gates_iverilog.log \
@@ -84,9 +88,23 @@ $(BUILD)/logic/tb_laufold_seq_gates.vvp: $(BUILD)/gates/laufold_seq_gates.v benc
 # The Icarus bench on the RTL and on the gate netlist: prints each failed check of each, then
 # `failures = N` (the sum); the command bench `logic` of signoff.
 logic-bench: $(BUILD)/logic/tb_laufold_seq.vvp $(BUILD)/logic/tb_laufold_seq_gates.vvp
-	@$(PYTHON) scripts/logic_bench.py $^
+	@$(PYTHON) scripts/logic_bench.py --params model/ideal.params $^
 
 logic: logic-bench
+
+# ---------------------------------------------------------------- the core's real-number model
+# The harness (model/tb_model.sv) around the sequencer's RTL and the model, compiled once; model/run_model.py
+# runs it in each mode on a parameter file and prints the figures.
+MODEL_PARAMS ?= model/ideal.params
+
+model-vvp: $(BUILD)/model/tb_model.vvp
+
+$(BUILD)/model/tb_model.vvp: rtl/laufold_seq.sv model/laufold_model.sv model/tb_model.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s tb_model -o $@ $^
+
+model-check: $(BUILD)/model/tb_model.vvp
+	$(PYTHON) model/run_model.py --params $(MODEL_PARAMS) all
 
 # ---------------------------------------------------------------- converter benches
 check-corner:
@@ -146,7 +164,7 @@ $(S1_DIR)/fold_stage1.gds: layout/stage1.tcl layout/lib.tcl $(addprefix $(S1_DIR
 	  || { grep -A20 '^DRC\|TCHECK' $(S1_DIR)/stage1.log; echo "fold_stage1: not drawn clean (see $(S1_DIR)/stage1.log)"; exit 1; }
 
 # ---------------------------------------------------------------- tests and sign-off
-test: logic-bench
+test: logic-bench model-vvp
 	$(PYTHON) -m pytest -q tests
 
 signoff: ci-prep

@@ -5,7 +5,9 @@ failed checks, `failures_<name> = N` for each, and `failures = N`, their sum.
 A run that crashes, prints no `failures = N` line or prints it twice counts as a failure of its own, so a
 bench that cannot run never reads as zero failures.
 
-Usage: logic_bench.py RTL.vvp GATES.vvp
+The bench drives the sequencer from the core's real-number model, which reads its parameter file at time 0.
+
+Usage: logic_bench.py --params FILE RTL.vvp GATES.vvp
 """
 import re
 import subprocess
@@ -14,8 +16,8 @@ import sys
 NAMES = ("rtl", "gates")
 
 
-def run(vvp):
-    proc = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
+def run(vvp, params):
+    proc = subprocess.run(["vvp", "-n", vvp, "+params=" + params], capture_output=True, text=True)
     lines = [ln for ln in proc.stdout.splitlines() if "$finish called" not in ln]
     counts = [int(m.group(1)) for ln in lines for m in [re.fullmatch(r"failures = (\d+)", ln.strip())] if m]
     for ln in lines:
@@ -27,12 +29,13 @@ def run(vvp):
     return counts[0]
 
 
-def main(paths):
-    if len(paths) != len(NAMES):
+def main(args):
+    if len(args) != 2 + len(NAMES) or args[0] != "--params":
         sys.exit(__doc__)
+    params, paths = args[1], args[2:]
     total = 0
     for name, vvp in zip(NAMES, paths):
-        n = run(vvp)
+        n = run(vvp, params)
         print("failures_%s = %d" % (name, n))
         total += n
     print("failures = %d" % total)

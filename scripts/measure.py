@@ -13,10 +13,19 @@ outputs change near CLK rising (data read on the wrong edge), a wake record whos
 fell, and garbled tables (truncated rows, non-numeric or NaN values, time not increasing, wrong code
 width). A refusal raises MeasureError and yields no figure.
 
+The core's real-number model (model/tb_model.sv) writes a record instead: a header line
+`# t_s pd valid code`, one line a CLK rising edge (the time in seconds, PD, VALID and the code as read
+there), and a closing line `# end R`, R the number of lines. read_model_record() refuses a record that did
+not close, truncated lines, non-numbers, a time that does not advance by one clock period, PD or VALID other
+than 0 or 1, a code outside 0..63, and VALID high while PD is high.
+
 Usage:
     measure.py ramp RUN.txt [--t-first S --t-last S]   prints missing_codes, nonmonotonic, dnl_lsb, inl_lsb
     measure.py sine RUN.txt --t-first S --n N --cycles M   prints sndr_db (and the codes with --codes)
     measure.py wake RUN.txt                            prints t_wake_us
+    measure.py model-ramp REC.txt [--expect N]         the model's ramp: missing_codes, nonmonotonic,
+                                                       dnl_lsb, inl_lsb
+    measure.py model-sine REC.txt --n N --cycles M     the model's sine: sndr_db
 """
 import argparse
 import cmath
@@ -168,6 +177,60 @@ def ramp_codes(recs, t_first=None, t_last=None):
     return codes
 
 
+MODEL_T_FIRST = 30.5e-6         # the model harness's first counted sampling instant, s
+MODEL_HEADER = "# t_s pd valid code"
+
+
+def read_model_record(path):
+    """The model harness's record as a list of (t_edge, pd, valid, code); refuse anything garbled."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError("cannot read %s: %s" % (path, e))
+    lines = text.splitlines()
+    if not lines or lines[0].strip() != MODEL_HEADER:
+        raise MeasureError("%s: not a model record (first line must be %r)" % (path, MODEL_HEADER))
+    if not text.endswith("\n"):
+        raise MeasureError("%s: the last line is truncated (no line end)" % path)
+    end = lines[-1].split()
+    if len(end) != 3 or end[:2] != ["#", "end"]:
+        raise MeasureError("%s: no closing `# end R` line: the run did not finish" % path)
+    recs = []
+    for i, ln in enumerate(lines[1:-1], start=2):
+        words = ln.split()
+        if len(words) != 4:
+            raise MeasureError("%s line %d: %d fields, expected 4 (t_s pd valid code): truncated or garbled"
+                               % (path, i, len(words)))
+        try:
+            t = float(words[0])
+            pd, valid, code = (int(w) for w in words[1:])
+        except ValueError:
+            raise MeasureError("%s line %d: non-numeric field in %r" % (path, i, ln))
+        if not math.isfinite(t):
+            raise MeasureError("%s line %d: time %r" % (path, i, words[0]))
+        if pd not in (0, 1) or valid not in (0, 1):
+            raise MeasureError("%s line %d: pd and valid must be 0 or 1" % (path, i))
+        if not 0 <= code < N_CODES:
+            raise MeasureError("%s line %d: code %d outside 0..%d" % (path, i, code, N_CODES - 1))
+        if valid and pd:
+            raise MeasureError("%s line %d: VALID high while PD is high" % (path, i))
+        if recs:
+            dt = t - recs[-1][0]
+            if not dt > 0:
+                raise MeasureError("%s line %d: time does not increase (%g after %g)" % (path, i, t, recs[-1][0]))
+            if abs(dt - T_CLK) > 1e-9:
+                raise MeasureError("%s line %d: %g s after the line before, not one clock period" % (path, i, dt))
+        recs.append((t, pd, valid, code))
+    try:
+        count = int(end[2])
+    except ValueError:
+        raise MeasureError("%s: closing line %r does not count the lines" % (path, lines[-1]))
+    if count != len(recs) or not recs:
+        raise MeasureError("%s: %d lines, the closing line counts %d" % (path, len(recs), count))
+    return recs
+
+
 def missing_codes(codes):
     return sum(1 for c in range(N_CODES) if c not in set(codes))
 
@@ -287,8 +350,33 @@ def main(argv=None):
     s.add_argument("--codes", action="store_true", help="print the codes too")
     w = sub.add_parser("wake")
     w.add_argument("run")
+    mr = sub.add_parser("model-ramp")
+    mr.add_argument("run")
+    mr.add_argument("--t-first", type=float, default=MODEL_T_FIRST, help="first sampling instant counted, s")
+    mr.add_argument("--expect", type=int, default=None, help="number of codes the ramp must give")
+    ms = sub.add_parser("model-sine")
+    ms.add_argument("run")
+    ms.add_argument("--t-first", type=float, default=MODEL_T_FIRST, help="first sampling instant counted, s")
+    ms.add_argument("--n", type=int, required=True, help="number of samples in the record")
+    ms.add_argument("--cycles", type=int, required=True, help="whole input periods in the record")
     a = ap.parse_args(argv)
     try:
+        if a.what.startswith("model-"):
+            recs = read_model_record(a.run)
+            if a.what == "model-ramp":
+                # the window opens a guard early: a reading's time less the latency is t_first to rounding
+                codes = ramp_codes(recs, a.t_first - EDGE_GUARD)
+                if a.expect is not None and len(codes) != a.expect:
+                    raise MeasureError("%d codes in the ramp, expected %d" % (len(codes), a.expect))
+                dnl, inl = dnl_inl(codes)
+                print("n_codes = %d" % len(codes))
+                print("missing_codes = %d" % missing_codes(codes))
+                print("nonmonotonic = %d" % nonmonotonic(codes))
+                print("dnl_lsb = %.4f" % max(abs(d) for d in dnl))
+                print("inl_lsb = %.4f" % max(abs(x) for x in inl))
+            else:
+                print("sndr_db = %.3f" % sndr_db(sine_codes(recs, a.t_first, a.n), a.cycles))
+            return 0
         cols = read_table(a.run)
         if a.what == "ramp":
             codes = ramp_codes(records(cols), a.t_first, a.t_last)

@@ -160,3 +160,53 @@ def test_sine_command_prints_sndr(capsys):
     args[-3] = "70"
     assert measure.main(args) == 2
     assert "sndr_db" not in capsys.readouterr().out
+
+
+# ---- the core model's record (model/tb_model.sv): `t_s pd valid code` lines ----
+
+def test_model_ramp_record_of_an_ideal_converter():
+    recs = measure.read_model_record(case("model_ramp_ideal.txt"))
+    codes = measure.ramp_codes(recs, measure.MODEL_T_FIRST - measure.EDGE_GUARD)
+    assert len(codes) == 1024
+    assert measure.missing_codes(codes) == 0
+    assert measure.nonmonotonic(codes) == 0
+    # 1024 samples 1.04/1024 V apart: each inner code (15.625 mV) gets 15 or 16 of them, 15.38 on average
+    hist = [codes.count(c) for c in range(1, 63)]
+    assert set(hist) <= {15, 16}
+    dnl, inl = measure.dnl_inl(codes)
+    avg = sum(hist) / 62.0
+    assert max(abs(d) for d in dnl) == pytest.approx(max(abs(h / avg - 1) for h in hist), abs=1e-12)
+    assert max(abs(d) for d in dnl) < 0.05
+
+
+def test_model_sine_record_of_an_ideal_converter():
+    codes = measure.sine_codes(measure.read_model_record(case("model_sine_ideal.txt")), measure.MODEL_T_FIRST, 64)
+    assert codes == _sine_record("sine_ideal.txt")          # the same samples as the transistor bench's case
+    assert measure.sndr_db(codes, 31) == pytest.approx(_sndr_by_fit(codes, 31), abs=1e-9)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("model_truncated.txt", "truncated"),
+    ("model_no_end.txt", "did not finish"),
+    ("model_nonnumeric.txt", "non-numeric"),
+    ("model_time_back.txt", "time does not increase"),
+    ("model_code64.txt", "code 64 outside"),
+    ("model_line_missing.txt", "not one clock period"),
+    ("model_count.txt", "closing line counts"),
+    ("ramp_ideal.txt", "not a model record"),
+])
+def test_garbled_model_records_fail(name, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.read_model_record(case(name))
+
+
+def test_model_commands(capsys):
+    assert measure.main(["model-ramp", case("model_ramp_ideal.txt"), "--expect", "1024"]) == 0
+    out = capsys.readouterr().out
+    assert "missing_codes = 0" in out and "nonmonotonic = 0" in out and "dnl_lsb = " in out
+    assert measure.main(["model-sine", case("model_sine_ideal.txt"), "--n", "64", "--cycles", "31"]) == 0
+    assert "sndr_db = " in capsys.readouterr().out
+    assert measure.main(["model-ramp", case("model_truncated.txt")]) == 2
+    out = capsys.readouterr()
+    assert "missing_codes" not in out.out and "truncated" in out.err
+    assert measure.main(["model-ramp", case("model_ramp_ideal.txt"), "--expect", "1000"]) == 2

@@ -1,9 +1,11 @@
 // Icarus bench of the sequencer (rtl/laufold_seq.sv). Prints each failed check, then `failures = N`.
 //
-// The analog side is a behavioural stand-in with the plan's timing: odd stages decide at CLKG falling and
-// even stages and the sixth comparator at CLKG rising, each 100 ns late (the plan's decision time at
-// ss_cold), each folding its input to 2|x| - Vref for the next stage. BIAS_OK rises 3 us after PD falls
-// (the plan's bias allowance).
+// The analog side is the core's real-number model (model/laufold_model.sv) on the parameter file that the
+// run names (+params=FILE; `make logic` gives model/ideal.params, the ideal converter): odd stages decide
+// at CLKG falling and even stages and the sixth comparator at CLKG rising, tdec late (100 ns there, the
+// plan's decision time at ss_cold), each folding its input to 2|x| - Vref for the next stage; BIAS_OK rises
+// tbias after PD falls (3 us there, the plan's bias allowance). The bench keeps its own record of the input
+// at each stage-1 sampling instant and checks the codes against an ideal quantiser of it.
 //
 // Checks:
 //  1. codes: all 64 mid-code inputs, one a sample; each code with VALID high equals the ideal code of the
@@ -20,30 +22,31 @@ module tb_laufold_seq;
   localparam real T_NS      = 4000.0;  // 250 kHz
   localparam real VREF      = 0.5;     // V, half the differential full scale
   localparam real LSB       = 1.0 / 64.0;
-  localparam real T_DEC_NS  = 100.0;   // decision delay after the sampling instant
-  localparam real T_BIAS_NS = 3000.0;  // BIAS_OK after PD falls
   localparam real T_WAKE_NS = 24000.0; // the specification's wake-up limit
 
-  logic CLK = 1'b0, PD = 1'b1, BIAS_OK = 1'b0;
-  logic [6:1] S = '0;
+  logic CLK = 1'b0, PD = 1'b1;
+  wire  BIAS_OK;
+  wire  [6:1] S;
   logic CLKG, EN, VALID;
   logic [5:0] D;
+  real  res1, res2, res3, res4, res5;
   integer failures = 0;
 
   laufold_seq dut (.CLK(CLK), .PD(PD), .BIAS_OK(BIAS_OK), .S(S), .CLKG(CLKG), .EN(EN), .D(D), .VALID(VALID));
+  laufold_core_model core (.CLKG(CLKG), .EN(EN), .PD(PD), .S(S), .BIAS_OK(BIAS_OK),
+                           .res1(res1), .res2(res2), .res3(res3), .res4(res4), .res5(res5));
 
   always #(T_NS / 2.0) CLK = ~CLK;
 
-  // ---- behavioural analog stand-in ----
+  // ---- the input, into the model, and the bench's own record of it ----
   real x_in = LSB / 3.0;            // differential input, V (off every code edge)
-  real res1, res2, res3, res4, res5;  // stage outputs
   integer sample_no = 0;            // counts stage-1 sampling instants
   integer code_of [0:4095];         // ideal code of each sample
   real t_sample [0:4095];
 
-  function automatic real fold(input real x);
-    fold = 2.0 * (x < 0.0 ? -x : x) - VREF;
-  endfunction
+  // a step input: the model's input line is flat from each change on
+  initial core.drive(x_in, 0.0, 0.0);
+  always @(x_in) core.drive(x_in, $realtime, 0.0);
 
   function automatic integer ideal_code(input real x);
     integer c;
@@ -53,27 +56,11 @@ module tb_laufold_seq;
     ideal_code = c;
   endfunction
 
-  // End of phase 1 (CLKG falling): stage 1 samples x_in, stages 3 and 5 decide.
-  always @(negedge CLKG) begin : odd_stages
-    real x1, r2, r4;
-    x1 = x_in; r2 = res2; r4 = res4;
-    code_of[sample_no] = ideal_code(x1);
+  // End of phase 1 (CLKG falling): the model's stage 1 samples x_in; the bench notes the sample's ideal code.
+  always @(negedge CLKG) begin
+    code_of[sample_no] = ideal_code(x_in);
     t_sample[sample_no] = $realtime;
     sample_no = sample_no + 1;
-    #(T_DEC_NS);
-    S[1] = x1 > 0.0;  res1 = fold(x1);
-    S[3] = r2 > 0.0;  res3 = fold(r2);
-    S[5] = r4 > 0.0;  res5 = fold(r4);
-  end
-
-  // End of phase 2 (CLKG rising): stages 2 and 4 and the sixth comparator decide.
-  always @(posedge CLKG) begin : even_stages
-    real r1, r3, r5;
-    r1 = res1; r3 = res3; r5 = res5;
-    #(T_DEC_NS);
-    S[2] = r1 > 0.0;  res2 = fold(r1);
-    S[4] = r3 > 0.0;  res4 = fold(r3);
-    S[6] = r5 > 0.0;
   end
 
   // ---- output checker: read on CLK rising, as a user does, half a period after D and VALID change on
@@ -104,9 +91,11 @@ module tb_laufold_seq;
 
   task automatic power_down_for(input real t_ns);
     PD = 1'b1;
-    #1;
-    BIAS_OK = 1'b0;
-    #2;
+    #3;
+    if (BIAS_OK !== 1'b0) begin
+      failures = failures + 1;
+      $display("FAIL at %t: BIAS_OK high in power-down", $realtime);
+    end
     if (VALID !== 1'b0 || D !== 6'd0) begin
       failures = failures + 1;
       $display("FAIL at %t: VALID or D not cleared by PD", $realtime);
@@ -118,26 +107,21 @@ module tb_laufold_seq;
     end
   endtask
 
-  // Release PD now; BIAS_OK follows after the bias allowance; return the wake time.
+  // Release PD now; the model's BIAS_OK follows after its bias start-up; return the wake time.
   task automatic wake_and_time(output real t_wake);
     real t0, t_first;
     integer k, first_sample;
     t0 = $realtime;
     PD = 1'b0;
-    fork
-      begin #(T_BIAS_NS); BIAS_OK = 1'b1; end
-      begin
-        @(posedge VALID);
-        t_first = $realtime;
-      end
-    join
+    @(posedge VALID);
+    t_first = $realtime;
     t_wake = t_first - t0;
     // the sample behind the first valid code was taken after the release
     first_sample = -1;
     for (k = 0; k < sample_no; k = k + 1)
       if (t_first - t_sample[k] > 3.0 * T_NS - 10.0 && t_first - t_sample[k] < 3.0 * T_NS + 10.0)
         first_sample = k;
-    if (first_sample < 0 || t_sample[first_sample] < t0 + T_BIAS_NS) begin
+    if (first_sample < 0 || t_sample[first_sample] < t0 + core.tbias_us * 1000.0) begin
       failures = failures + 1;
       $display("FAIL: first valid code at %t is not from a sample after the release at %t", t_first, t0);
     end
@@ -153,7 +137,7 @@ module tb_laufold_seq;
     $timeformat(-9, 1, " ns", 12);
     // ---- 3. power-on with the state at its terminal count, PD low, BIAS_OK low (DR3) ----
     PD = 1'b0;
-    BIAS_OK = 1'bx;                 // the flag is undefined while the supply ramps
+    force BIAS_OK = 1'bx;           // the flag is undefined while the supply ramps
     force dut.count = 3'd4;
     force dut.VALID = 1'b1;
     force dut.D = 6'd63;
@@ -162,10 +146,10 @@ module tb_laufold_seq;
     #100;
     release dut.count; release dut.VALID; release dut.D; release dut.cap_rise; release dut.cap_fall;
     #100;
-    BIAS_OK = 1'b0;                 // supply up, bias not yet running
+    force BIAS_OK = 1'b0;           // supply up, bias not yet running
     t_release = $realtime;
     fork
-      begin #6000; BIAS_OK = 1'b1; end
+      begin #6000; release BIAS_OK; end   // the model's flag, high since its start-up
       begin : watch_valid
         // VALID must stay low until the first counted sample's code: at least 3.5 T after BIAS_OK rises
         real t_end;

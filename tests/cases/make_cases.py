@@ -84,7 +84,57 @@ def wide_code_ramp(n):
     return codes
 
 
+def model_record(x_of_sample, n, first_read=24.5e-6):
+    """Lines of the model harness's record (model/tb_model.sv) for an ideal converter: one a CLK rising edge
+    (0.5 us + k T) from first_read until the edge that reads sample n-1, sample j taken at 30.5 us + j T and
+    read 3.5 T later; x_of_sample(j) is sample j's input (j < 0: samples before the counted ones)."""
+    lines = ["# t_s pd valid code"]
+    k = int(round((first_read - 0.5e-6) / T))
+    while True:
+        tr = 0.5e-6 + k * T
+        j = int(round((tr - 3.5 * T - 30.5e-6) / T))
+        if j >= n:
+            break
+        lines.append("%.9e 0 1 %d" % (tr, ideal_code(x_of_sample(j))))
+        k += 1
+    lines.append("# end %d" % (len(lines) - 1))
+    return lines
+
+
+def write_lines(name, lines):
+    with open(os.path.join(HERE, name), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def model_cases():
+    """Records in the model harness's form: an ideal ramp and sine, and garbled copies."""
+    n = 1024
+    ramp = model_record(lambda j: -0.52 if j < 0 else -0.52 + 1.04 * (j + 0.5) / n, n)
+    write_lines("model_ramp_ideal.txt", ramp)
+    n_s, cycles = 64, 31
+    amp = 0.5 * 10 ** (-0.5 / 20)
+    sine = model_record(lambda j: amp * math.sin(2 * math.pi * cycles * j / n_s + 0.3 * 2 * math.pi / n_s), n_s)
+    write_lines("model_sine_ideal.txt", sine)
+    short = ramp[:40]
+    # a run cut short: its last line half written, no closing line
+    write_lines("model_truncated.txt", short[:-1] + [short[-1][:14]])
+    # a run that stopped between lines: whole lines, no closing line
+    write_lines("model_no_end.txt", short)
+    bad = short + ["# end %d" % (len(short) - 1)]
+    write_lines("model_nonnumeric.txt", bad[:10] + [bad[10].replace(" 1 ", " one ")] + bad[11:])
+    back = list(bad)
+    back[21] = bad[19].split(" ", 1)[0] + " " + bad[21].split(" ", 1)[1]     # the time of two lines before
+    write_lines("model_time_back.txt", back)
+    write_lines("model_code64.txt", bad[:30] + [bad[30].rsplit(" ", 1)[0] + " 64"] + bad[31:])
+    # one CLK edge's line left out, the closing line counting what is there
+    gap = bad[:25] + bad[26:-1]
+    write_lines("model_line_missing.txt", gap + ["# end %d" % (len(gap) - 1)])
+    # the closing line counting one line more than there are
+    write_lines("model_count.txt", bad[:-1] + ["# end %d" % len(bad)])
+
+
 def main():
+    model_cases()
     n = 256
     t0 = 2 * T
     # ideal ramp: every code, monotonic

@@ -59,7 +59,7 @@ reason.
 | powered-down current | <= 1000 nA at ff_hot (200 nA stretch at tt) | 15.6 (stretch) | | | 210 | met |
 | active power, tt | <= 70 uW | 37.1 | | | | met (the bench is good to about +-2 uW: its 0.1 us steps make the supply current ring) |
 | model residue gain, thresholds | 0.5 %, 0.25 LSB | model not built | | | | pending |
-| sequencer bench failures, RTL and gate netlist | 0 | 0 and 0 | | | | met |
+| sequencer bench failures, RTL and gate netlist (on the core's model: `signoff sim ... logic`, 2026-12-23) | 0 | 0 and 0 | | | | met |
 | sequencer flow slack, DRC | >= 0 ns, 0 | flow not built | | | | pending |
 
 Mismatch ramps: `make mc SEED=1` (the ramp with mismatch draws 10001 and 10002 beside the nominal run at
@@ -101,6 +101,31 @@ plan's bound is 4 mV) over the 120 cmp runs of the sign-off of ae481b4, in 0.25 
 62.5 uV steps in the clean-clone run of 69327e1), and 0.125 to 0.625 mV at the crossings; later comparators hold their decisions through an input reversal 67 ns after
 each decision (`signoff sim ... hold`, tt and ss_cold, 2026-12-23, and the crossings); the drawn stage 1
 31,483 um2 with 1,845 fF of extracted wiring.
+
+### The core's real-number model
+
+`model/laufold_model.sv` models the five stages and the sixth comparator as the sequencer sees them: at each
+stage's sampling instant it takes the sign against the comparator's threshold (stage 1's comparator sees the
+input `lag1` earlier), adds kT/C noise from a seeded generator, and forms the residue with a gain and an
+effective reference on each side and the unsettled fraction of the amplify phase; its header gives the
+equations. Its parameters come from a text file (`model/ideal.params`: the ideal converter, typed, not
+fitted). `model/tb_model.sv` runs it inside the sequencer's RTL in four modes (ramp, sine, residue,
+threshold); `make model-check` (`MODEL_PARAMS=FILE`) runs all four through `model/run_model.py` and prints
+the figures; `make logic` runs the sequencer's bench on the model. Figures of `make model-check`, 2026-12-23,
+0.9 s for the four runs together (the ramp 0.34 s, the sine 0.06 s):
+
+| parameter file | ramp, 8192 samples: missing, non-monotonic, DNL, INL (LSB) | DNL codes 31, 32 | sine 1024 samples, 511 periods, 0.472 V: SNDR | stage 1's residue slope / 2, each side | thresholds found, largest error |
+|---|---|---|---|---|---|
+| `model/ideal.params` | 0, 0, 0.0076, 0.0058 | -0.0005, -0.0005 | 37.18 dB | 1.000000, 1.000000 | 0.48 uV |
+| `model/tests/gp098_thr8m.params` (gp_1 = 0.98, thr_1 = 8 mV) | 0, 0, 0.82, 0.47 | +0.504, -0.822 | 36.32 dB | 0.980000, 1.000000 | 0.48 uV |
+
+The ideal sine's codes are those of an ideal 6-bit quantiser of the same samples, whose SNDR at 0.472 V peak
+is 37.18 dB (6.02 x 6 + 1.76 - 0.5 = 37.38 dB holds for a white quantisation error). With gp_1 = 0.98 and
+thr_1 = 8 mV, code 31 ends at 8 mV (+0.51 LSB) and code 32 at 10.84 mV, where stage 1's residue
+0.98 (2x - 0.5) reaches -0.5 V + 2 LSB, so it is 0.18 LSB wide: a gain error of stage 1 moves the positive
+half's transitions about x = 0.25 V, by 0.15 LSB at the fold for each percent. Not built yet: the fit of
+the parameters to the transistors at each corner and for each mismatch sample (`model/fit.py`, `make
+model`), so the model's rows (DNL, SNDR, residue gain, thresholds) have no run yet.
 
 ### Simulation time (design review RV7)
 
@@ -151,14 +176,15 @@ Other targets: `make help`. `make corners` runs the ramp at the four corners, `m
 two mismatch draws of seed N at each (samples N*10000+1 and +2, with the corner's nominal run beside them:
 `signoff sim` takes no single sample); `make wake`, `make sine`, `make ota`, `make cmp`, `make bias`, `make
 noc`, `make pd`, `make power`, `make poweron` run one bench at `CORNER`; `make stage1` draws stage 1 and
-extracts it; `make test` runs pytest and the sequencer's Icarus bench on its RTL and its gate netlist; `make
-signoff` runs every row.
+extracts it; `make model-check` runs the core's real-number model on `MODEL_PARAMS` (default
+`model/ideal.params`); `make test` runs pytest (the model's harness among the tests) and the sequencer's Icarus
+bench, on the core's model, on the sequencer's RTL and its gate netlist; `make signoff` runs every row.
 
 ## Files
 
 `xschem/` leaf cells (schematics and symbols), `spice/` the stages, the stage-1 replica sample-and-hold,
 core and top, `layout/` the Magic scripts of stage 1, `rtl/laufold_seq.sv` the
-sequencer, `benches/` one ngspice deck a bench (`benches/logic/` the sequencer's Icarus bench, `benches/inc/`
+sequencer, `model/` the core's real-number model, its harness, its runner and parameter files, `benches/` one ngspice deck a bench (`benches/logic/` the sequencer's Icarus bench, `benches/inc/`
 the shared bench sources), `scripts/` measurement (`measure.py`) and helpers, `flow/` the sequencer's synthesis
 to a gate netlist, `signoff/` the configuration, the locked limits and the pending list, `doc/` the review table
 (`doc/design_review.rst`), the design failures, the crossings record and the layout plot, `tests/` pytest with its cases.

@@ -229,3 +229,9 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    half period after the decisions, or item 23's held decision with one solution) waits until the rest of
    the specification is built. `make mc SEED=2` (nine of its twelve runs, README): ss_cold's two draws fall 6
    and 4 times, spikes of up to 8 codes; those falls were not rerun with probes, so their cause is not shown.
+25. **The model's ramp counted one code too few.** The first reading of the model's 8192-sample ramp
+   (`measure.py model-ramp`, 2026-12-23) gave 8191 codes: the reader counts a code when its reading time less
+   the latency (3.5 T) is at or after the first counted sampling instant, 30.5 us, and for that first sample
+   44.5e-6 - 14e-6 came out a rounding error below 30.5e-6 in floating point. Fix: the window opens a guard
+   (0.2 T) early, as the sine reader's does; `--expect` and `model/run_model.py` refuse a ramp with a code too
+   few or too many.
