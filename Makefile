@@ -19,7 +19,7 @@ HD_LIB     := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE   := $(HD)/spice/sky130_fd_sc_hd.spice
 
 .PHONY: help netlists gates cosim logic logic-bench sim corners mc wake sine poweron ota cmp bias noc pd \
-        power test ci-prep check-corner check-seed signoff clean stage1 crossings
+        power test ci-prep check-corner check-seed signoff clean stage1 crossings sch-match
 
 help:
 	@echo "make netlists            leaf netlists from xschem into $(NETDIR)/"
@@ -34,6 +34,7 @@ help:
 	@echo "make test                the Python tests and the sequencer's bench"
 	@echo "make signoff             signoff run $(CONFIG) (every row, every corner: long)"
 	@echo "make stage1              draw stage 1 in Magic ($(S1_DIR)/fold_stage1.gds), match and extract it"
+	@echo "make sch-match SCH_REV=R the drawn leaf schematics against the same cells at git revision R (netgen)"
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -44,6 +45,17 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	HOME=$(abspath $(BUILD)/xschem_home) xschem --rcfile xschem/xschemrc -n -s -q -x \
 	  --tcl '$(XSCHEM_TCL)' -o $(abspath $(NETDIR)) $< > $(BUILD)/xschem_home/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(BUILD)/xschem_home/$*.log)"; rm -f $@; exit 1; }
+
+# ota_fc's netlist holds ota_fc_core's subcircuit too
+$(NETDIR)/ota_fc.spice: xschem/ota_fc_core.sch xschem/ota_fc_core.sym
+
+# The redrawn leaf schematics against the same cells at a git revision (default HEAD): netgen must match each
+# uniquely, with the same ports in the same order and the same device lines (the leaf schematics record).
+SCH_REV   ?= HEAD
+SCH_CELLS := ota_fc_core ota_fc comparator_s1 comparator bias_cgm
+
+sch-match: netlists
+	$(PYTHON) scripts/sch_match.py $(SCH_REV) $(SCH_CELLS)
 
 # ---------------------------------------------------------------- the sequencer
 gates: $(BUILD)/gates/laufold_seq.spice $(BUILD)/gates/hd_cells.spice

@@ -151,7 +151,8 @@ Other targets: `make help`. `make corners` runs the ramp at the four corners, `m
 two mismatch draws of seed N at each (samples N*10000+1 and +2, with the corner's nominal run beside them:
 `signoff sim` takes no single sample); `make wake`, `make sine`, `make ota`, `make cmp`, `make bias`, `make
 noc`, `make pd`, `make power`, `make poweron` run one bench at `CORNER`; `make stage1` draws stage 1 and
-extracts it; `make test` runs pytest and the sequencer's Icarus bench on its RTL and its gate netlist; `make
+extracts it; `make sch-match SCH_REV=R` matches the leaf schematics against the same cells at git revision R
+(netgen; the leaf schematics record); `make test` runs pytest and the sequencer's Icarus bench on its RTL and its gate netlist; `make
 signoff` runs every row.
 
 ## Files
@@ -161,4 +162,5 @@ core and top, `layout/` the Magic scripts of stage 1, `rtl/laufold_seq.sv` the
 sequencer, `benches/` one ngspice deck a bench (`benches/logic/` the sequencer's Icarus bench, `benches/inc/`
 the shared bench sources), `scripts/` measurement (`measure.py`) and helpers, `flow/` the sequencer's synthesis
 to a gate netlist, `signoff/` the configuration, the locked limits and the pending list, `doc/` the review table
-(`doc/design_review.rst`), the design failures, the crossings record and the layout plot, `tests/` pytest with its cases.
+(`doc/design_review.rst`), the design failures, the crossings record, the leaf schematics' record
+(`doc/schematics.md`) with a plot of each, and the layout plot, `tests/` pytest with its cases.

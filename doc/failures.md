@@ -229,3 +229,23 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    half period after the decisions, or item 23's held decision with one solution) waits until the rest of
    the specification is built. `make mc SEED=2` (nine of its twelve runs, README): ss_cold's two draws fall 6
    and 4 times, spikes of up to 8 codes; those falls were not rerun with probes, so their cause is not shown.
+25. **Netgen matched a resistor drawn upside down.** In the redrawn `bias_cgm` the start-up and BIAS_OK
+   resistors `RS` and `RY` were first drawn with their terminals exchanged: the kit's `res_high_po` symbol
+   netlists its pins in the order M, P, B (the order of its pin boxes), not P, M, so the drawing's plan had them
+   reversed. Netgen still reported a unique match, since the kit's setup treats a resistor's two terminals as
+   interchangeable; the device lines differed (`XRS RS VSS VSS` for `XRS VSS RS VSS`). Fix: the resistors drawn
+   with P up, and `make sch-match` compares the sorted device lines as well as netgen's verdict.
+26. **A port drawn as a label.** The first redrawn comparators named INN, RST and RSTB with labels, not input
+   pins: xschem still wrote the `.subckt` line from the symbol but exited with status 10, and `make netlists`
+   stopped. Fix: every port an input, output or inout pin of the kind it had; `make sch-match` compares the
+   `.subckt` lines.
+27. **The same circuit gave other figures.** The redrawn schematics, with the same devices and nets but their
+   instances in another order in the file, gave the ota bench at tt other last digits: DC gain 67.48145 dB for
+   67.48136, phase margin 85.07529 deg for 85.07506, common-mode margin 87.61261 deg for 87.61247. xschem
+   writes instances in file order, and ngspice's matrix follows the netlist's order. Fix: the instances and
+   ports kept in their old order in each file; the netlists are then the same as before but for the
+   `sch_path` comment line, and the ota bench prints the same 110 figures (Laufold leaf schematics record).
+28. **A stale copy of ota_fc_core in ota_fc's netlist.** `build/netlist/ota_fc.spice` holds ota_fc_core's
+   subcircuit, but the Makefile rebuilt it only when `ota_fc.sch` changed, so a changed core left its old copy
+   there, which stage 1's LVS and the converter decks read. Fix: `ota_fc.spice` depends on `ota_fc_core.sch`
+   and `.sym`.
