@@ -176,9 +176,11 @@ Other targets: `make help`. `make corners` runs the ramp at the four corners, `m
 two mismatch draws of seed N at each (samples N*10000+1 and +2, with the corner's nominal run beside them:
 `signoff sim` takes no single sample); `make wake`, `make sine`, `make ota`, `make cmp`, `make bias`, `make
 noc`, `make pd`, `make power`, `make poweron` run one bench at `CORNER`; `make stage1` draws stage 1 and
-extracts it; `make model-check` runs the core's real-number model on `MODEL_PARAMS` (default
-`model/ideal.params`); `make test` runs pytest (the model's harness among the tests) and the sequencer's Icarus
-bench, on the core's model, on the sequencer's RTL and its gate netlist; `make signoff` runs every row.
+extracts it; `make sch-match SCH_REV=R` matches the leaf schematics against the same cells at git revision R
+(netgen; the leaf schematics record); `make model-check` runs the core's real-number model on `MODEL_PARAMS`
+(default `model/ideal.params`); `make test` runs pytest (the model's harness among the tests) and the
+sequencer's Icarus bench, on the core's model, on the sequencer's RTL and its gate netlist; `make signoff` runs
+every row.
 
 ## Files
 
@@ -187,4 +189,5 @@ core and top, `layout/` the Magic scripts of stage 1, `rtl/laufold_seq.sv` the
 sequencer, `model/` the core's real-number model, its harness, its runner and parameter files, `benches/` one ngspice deck a bench (`benches/logic/` the sequencer's Icarus bench, `benches/inc/`
 the shared bench sources), `scripts/` measurement (`measure.py`) and helpers, `flow/` the sequencer's synthesis
 to a gate netlist, `signoff/` the configuration, the locked limits and the pending list, `doc/` the review table
-(`doc/design_review.rst`), the design failures, the crossings record and the layout plot, `tests/` pytest with its cases.
+(`doc/design_review.rst`), the design failures, the crossings record, the leaf schematics' record
+(`doc/schematics.md`) with a plot of each, and the layout plot, `tests/` pytest with its cases.
