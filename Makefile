@@ -18,13 +18,14 @@ HD         := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 HD_LIB     := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE   := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: help netlists gates cosim logic logic-bench sim corners mc wake sine poweron ota cmp bias noc pd \
+.PHONY: help netlists flow gates cosim logic logic-bench sim corners mc wake sine poweron ota cmp bias noc pd \
         power test ci-prep check-corner check-seed signoff clean stage1 crossings
 
 help:
 	@echo "make netlists            leaf netlists from xschem into $(NETDIR)/"
-	@echo "make gates               the sequencer's gate netlist (Yosys write_spice) into $(BUILD)/gates/"
-	@echo "make logic               the sequencer's Icarus bench (prints failures = N)"
+	@echo "make flow                the sequencer through the OpenROAD flow into $(FLOW_OUT)/ (prints slack, DRC)"
+	@echo "make gates               the flow's final netlist as SPICE (the pd and power benches) into $(BUILD)/gates/"
+	@echo "make logic               the sequencer's Icarus bench on the RTL and both gate netlists (failures = N)"
 	@echo "make sim CORNER=tt       the 256-sample ramp on the transistor converter; prints the codes"
 	@echo "make corners             the ramp at every corner: $(CORNERS)"
 	@echo "make mc SEED=1           the ramp at every corner, two mismatch draws of seed SEED (missing codes,"
@@ -46,7 +47,24 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(BUILD)/xschem_home/$*.log)"; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------- the sequencer
+# The sequencer through the kit's stock OpenROAD flow (flow/run.sh: ORFS at FLOW_HOME, platform sky130hd,
+# then KLayout DRC and timing at the slow and fast corners; it prints its figures, kept in figures.txt). Its
+# final netlist, every placed cell with supply pins, becomes the SPICE gate netlist of the power and
+# power-down benches; the same netlist without supply pins goes to the Icarus bench.
+FLOW_OUT   := $(BUILD)/flow
+FLOW_SRC   := rtl/laufold_seq.sv flow/config.mk flow/laufold_seq.sdc flow/laufold_icg_cell.v \
+              flow/laufold_icg_cell.tcl flow/run.sh flow/sta.tcl flow/flow_report.py
+# the port order of the sequencer's instance in spice/laufold.spice (S.5 is S[6], S.0 is S[1])
+SEQ_PORTS  := CLK D.5 D.4 D.3 D.2 D.1 D.0 EN S.5 S.4 S.3 S.2 S.1 S.0 PD BIAS_OK CLKG VALID VDD VSS
+
 gates: $(BUILD)/gates/laufold_seq.spice $(BUILD)/gates/hd_cells.spice
+
+flow: $(FLOW_OUT)/figures.txt
+
+$(FLOW_OUT)/figures.txt: $(FLOW_SRC)
+	@mkdir -p $(@D)
+	flow/run.sh $(FLOW_OUT) | tee $@.tmp; test $${PIPESTATUS[0]} -eq 0
+	@mv $@.tmp $@
 
 $(BUILD)/gates/hd_stubs.v: scripts/stdcells.py
 	@mkdir -p $(@D)
@@ -55,11 +73,16 @@ $(BUILD)/gates/hd_stubs.v: scripts/stdcells.py
 $(BUILD)/gates/hd_cells.spice: $(BUILD)/gates/laufold_seq.spice scripts/stdcells.py
 	$(PYTHON) scripts/stdcells.py subset $(HD_SPICE) $< $@
 
-$(BUILD)/gates/laufold_seq.spice: rtl/laufold_seq.sv flow/synth_spice.tcl $(BUILD)/gates/hd_stubs.v
+# figures.txt is written last: it stands for the flow's netlists too
+$(BUILD)/gates/laufold_seq.spice: $(FLOW_OUT)/figures.txt flow/final_spice.tcl $(BUILD)/gates/hd_stubs.v
 	@mkdir -p $(@D)
-	TMPDIR=/tmp TERM=xterm LIB=$(HD_LIB) STUBS=$(BUILD)/gates/hd_stubs.v OUT=$@ \
-	  OUTV=$(BUILD)/gates/laufold_seq_gates.v yosys -q -l $(BUILD)/gates/synth.log -c flow/synth_spice.tcl
-	@grep -q '^\.SUBCKT laufold_seq ' $@ || { echo "no .SUBCKT laufold_seq in $@"; exit 1; }
+	STUBS=$(BUILD)/gates/hd_stubs.v IN=$(FLOW_OUT)/laufold_seq_final_pg.v OUT=$@ yosys -q -l $(BUILD)/gates/final_spice.log -c flow/final_spice.tcl
+	$(PYTHON) scripts/stdcells.py order $@ laufold_seq $(SEQ_PORTS)
+
+# The Yosys gate netlist (no flow), for the Icarus bench.
+$(BUILD)/gates/laufold_seq_gates.v: rtl/laufold_seq.sv flow/synth_gates.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp TERM=xterm LIB=$(HD_LIB) OUTV=$@ yosys -q -l $(BUILD)/gates/synth.log -c flow/synth_gates.tcl
 
 cosim: $(BUILD)/logic/laufold_seq_cosim.vvp
 
@@ -71,19 +94,25 @@ $(BUILD)/logic/tb_laufold_seq.vvp: rtl/laufold_seq.sv benches/logic/tb_laufold_s
 	@mkdir -p $(@D)
 	iverilog -g2012 -s tb_laufold_seq -o $@ $^
 
-# The same bench on the gate netlist, with the kit's cell models (functional, unit delay).
+# The same bench on the Yosys gate netlist and on the flow's final netlist, with the kit's cell models
+# (functional, unit delay).
 HD_V := $(HD)/verilog
-$(BUILD)/gates/laufold_seq_gates.v: $(BUILD)/gates/laufold_seq.spice
-
 $(BUILD)/logic/tb_laufold_seq_gates.vvp: $(BUILD)/gates/laufold_seq_gates.v benches/logic/tb_laufold_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tb_laufold_seq -o $@ \
 	  $(HD_V)/primitives.v $(HD_V)/sky130_fd_sc_hd.v $^ 2> $(BUILD)/logic/gates_iverilog.log \
 	  || { cat $(BUILD)/logic/gates_iverilog.log; exit 1; }
 
-# The Icarus bench on the RTL and on the gate netlist: prints each failed check of each, then
-# `failures = N` (the sum); the command bench `logic` of signoff.
-logic-bench: $(BUILD)/logic/tb_laufold_seq.vvp $(BUILD)/logic/tb_laufold_seq_gates.vvp
+$(BUILD)/logic/tb_laufold_seq_flow.vvp: $(FLOW_OUT)/figures.txt benches/logic/tb_laufold_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DFLOW_NETLIST -s tb_laufold_seq -o $@ \
+	  $(HD_V)/primitives.v $(HD_V)/sky130_fd_sc_hd.v $(FLOW_OUT)/laufold_seq_final.v benches/logic/tb_laufold_seq.sv 2> $(BUILD)/logic/flow_iverilog.log \
+	  || { cat $(BUILD)/logic/flow_iverilog.log; exit 1; }
+
+# The Icarus bench on the RTL, the Yosys gate netlist and the flow's final netlist: prints each failed check
+# of each, then `failures = N` (the sum); the command bench `logic` of signoff.
+logic-bench: $(BUILD)/logic/tb_laufold_seq.vvp $(BUILD)/logic/tb_laufold_seq_gates.vvp \
+             $(BUILD)/logic/tb_laufold_seq_flow.vvp
 	@$(PYTHON) scripts/logic_bench.py $^
 
 logic: logic-bench

@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
-"""Runs the sequencer's Icarus bench on each compiled model (the RTL, the gate netlist) and prints each run's
-failed checks, `failures_<name> = N` for each, and `failures = N`, their sum.
+"""Runs the sequencer's Icarus bench on each compiled model (the RTL, the Yosys gate netlist, the OpenROAD flow's
+final netlist) and prints each run's failed checks, `failures_<name> = N` for each, and `failures = N`, their
+sum.
 
 A run that crashes, prints no `failures = N` line or prints it twice counts as a failure of its own, so a
 bench that cannot run never reads as zero failures.
 
-Usage: logic_bench.py RTL.vvp GATES.vvp
+Usage: logic_bench.py RTL.vvp GATES.vvp FLOW.vvp
 """
 import re
 import subprocess
 import sys
 
-NAMES = ("rtl", "gates")
+NAMES = ("rtl", "gates", "flow")
 
 
 def run(vvp):

@@ -3,10 +3,12 @@
 
     stdcells.py stubs  KIT.spice OUT.v               Verilog black boxes with the SPICE port order
     stdcells.py subset KIT.spice NETLIST.spice OUT   the kit's .subckt of every cell NETLIST uses
+    stdcells.py order  NETLIST.spice CELL PORT...    rewrite CELL's .SUBCKT line with its ports in this order
 
 Yosys `write_spice` connects an instance by the port order of its cell's module; the kit's Verilog lists
 ports in another order than its SPICE, so the gate netlist is written against black boxes read from the
-.subckt lines of the kit's SPICE. The subset keeps the benches' decks small.
+.subckt lines of the kit's SPICE. The subset keeps the benches' decks small. The order gives a netlist written by another tool the port order
+that the decks' instances use; the ports must be the same set.
 """
 import re
 import sys
@@ -68,10 +70,30 @@ def subset(kit, netlist, out):
         sys.exit("stdcells.py: cells not in the kit: %s" % sorted(used - found))
 
 
+def order(netlist, cell, ports):
+    with open(netlist) as f:
+        lines = f.read().splitlines()
+    heads = [i for i, ln in enumerate(lines) if ln.split()[:2] == [".SUBCKT", cell] or ln.split()[:2] == [".subckt", cell]]
+    if len(heads) != 1:
+        sys.exit("stdcells.py: %d .SUBCKT %s lines in %s" % (len(heads), cell, netlist))
+    i = heads[0]
+    j = i + 1
+    while j < len(lines) and lines[j].startswith("+"):
+        j += 1
+    words = " ".join([lines[i]] + [ln[1:] for ln in lines[i + 1:j]]).split()[2:]
+    if sorted(words) != sorted(ports) or len(set(ports)) != len(ports):
+        sys.exit("stdcells.py: %s's ports in %s are %s, not %s" % (cell, netlist, words, ports))
+    lines[i:j] = [" ".join([lines[i].split()[0], cell] + list(ports))]
+    with open(netlist, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[1] == "stubs":
         stubs(sys.argv[2], sys.argv[3])
     elif len(sys.argv) == 5 and sys.argv[1] == "subset":
         subset(sys.argv[2], sys.argv[3], sys.argv[4])
+    elif len(sys.argv) > 4 and sys.argv[1] == "order":
+        order(sys.argv[2], sys.argv[3], sys.argv[4:])
     else:
         sys.exit(__doc__)

@@ -1,9 +1,9 @@
 * laufold: the macro: analog core and the conversion and wake-up sequencer.
 *
-* The sequencer here is its gate netlist on the kit's cell transistors (build/gates/laufold_seq.spice,
-* written by Yosys write_spice from rtl/laufold_seq.sv: `make gates`), so that its leakage and clock power
-* are counted. In the ramp and wake benches the sequencer is co-simulated in Icarus instead.
-* The gate netlist's ports, as write_spice orders them:
+* The sequencer here is its gate netlist on the kit's cell transistors (build/gates/laufold_seq.spice, the
+* OpenROAD flow's final netlist of rtl/laufold_seq.sv written as SPICE: `make gates`), so that its leakage and
+* clock power are counted. In the ramp and wake benches the sequencer is co-simulated in Icarus instead.
+* The gate netlist's ports, in the order that `make gates` writes them:
 *   CLK D.5..D.0 EN S.5..S.0 (= S[6:1]) PD BIAS_OK CLKG VALID VDD VSS
 *
 * Ports: INP INN            differential input, +-0.5 V around VCM

@@ -4,7 +4,8 @@
 * IN = {S[6:1], BIAS_OK, PD, CLK}, OUT = {D[5:0], VALID, EN, CLKG}, most significant bit first.
 * The bridges meet the core through kit cells, as the sequencer's own cells would (design review RV5): each Q
 * drives the input of an hd buf_1 (a cell input's load), and CLKG and EN reach the core from an hd buf_4 and
-* buf_2 (the gate netlist drives CLKG from an and2_4); these cells run on the bench's supply VDDB.
+* buf_2 (the Yosys gate netlist drove CLKG from an and2_4; the flow's final netlist, which the power and
+* power-down benches run, drives CLKG and EN from buf_2 port buffers); these cells run on the bench's supply VDDB.
 XQ1 Q1 0 0 VDDB VDDB Q1L sky130_fd_sc_hd__buf_1
 XQ2 Q2 0 0 VDDB VDDB Q2L sky130_fd_sc_hd__buf_1
 XQ3 Q3 0 0 VDDB VDDB Q3L sky130_fd_sc_hd__buf_1

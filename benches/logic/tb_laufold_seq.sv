@@ -154,13 +154,23 @@ module tb_laufold_seq;
     // ---- 3. power-on with the state at its terminal count, PD low, BIAS_OK low (DR3) ----
     PD = 1'b0;
     BIAS_OK = 1'bx;                 // the flag is undefined while the supply ramps
+`ifdef FLOW_NETLIST
+    // the flow's final netlist keeps the count as three wires, not a vector
+    force dut.\count[2] = 1'b1; force dut.\count[1] = 1'b0; force dut.\count[0] = 1'b0;
+`else
     force dut.count = 3'd4;
+`endif
     force dut.VALID = 1'b1;
     force dut.D = 6'd63;
     force dut.cap_rise = 1'b1;
     force dut.cap_fall = 1'b1;
     #100;
-    release dut.count; release dut.VALID; release dut.D; release dut.cap_rise; release dut.cap_fall;
+`ifdef FLOW_NETLIST
+    release dut.\count[2] ; release dut.\count[1] ; release dut.\count[0] ;
+`else
+    release dut.count;
+`endif
+    release dut.VALID; release dut.D; release dut.cap_rise; release dut.cap_fall;
     #100;
     BIAS_OK = 1'b0;                 // supply up, bias not yet running
     t_release = $realtime;

@@ -15,11 +15,13 @@ through a bridge with one threshold: with the trapezoidal rule held decisions ju
 time step, and the old bridge's undefined band made the sequencer clock twice on some edges (design failures,
 items 21 and 22). Every row built so far is met at every corner but one: the ramp's non-monotonic steps at
 ss_cold (3; one of them is a held decision that still jumps in one step under Gear, item 23). Still open, each on
-`signoff/pending` with its reason: that row, the model and its rows, the sequencer's flow, the datasheet, the
-planted faults, the mismatch ramps' seeds 2 and 3 and level-crossing sampling; and, with no row of their own,
-the simulation-time budgets (below) and the falls of the mismatch ramps (held decisions that jump, item 24).
+`signoff/pending` with its reason: that row, the model and its rows, the datasheet, the planted faults, the
+mismatch ramps' seeds 2 and 3 and level-crossing sampling; and, with no row of their own, the simulation-time
+budgets (below) and the falls of the mismatch ramps (held decisions that jump, item 24).
 The power and power-down benches, which run the sequencer's gate netlist on transistors, integrate at trtol 1:
 at ngspice's default of 7 their flip-flops changed state with no clock edge (item 13, design review RV3).
+That gate netlist is now the sequencer's final netlist from the kit's OpenROAD flow (section "The sequencer's
+flow"), routed with no DRC violation and no negative slack at the slow and fast corners.
 
 ```
  INP,INN ─▶ STAGE1 ─▶ STAGE2 ─▶ STAGE3 ─▶ STAGE4 ─▶ STAGE5 ─▶ CMP6
@@ -56,11 +58,11 @@ reason.
 | comparator offset sigma, stage 1 (30 samples) | <= 4 mV | 1.36 | 1.28 | 1.28 | 1.89 | met |
 | comparator offset sigma, later (30 samples) | <= 6 mV | 1.98 | 2.03 | 2.03 | 1.94 | met |
 | wake-up to 1 LSB, worst of the six cases | <= 24 us | 22 | 22 | 22 | 22 | met (19 to 22 us over the cases at each corner) |
-| powered-down current | <= 1000 nA at ff_hot (200 nA stretch at tt) | 15.6 (stretch) | | | 210 | met |
-| active power, tt | <= 70 uW | 37.1 | | | | met (the bench is good to about +-2 uW: its 0.1 us steps make the supply current ring) |
+| powered-down current | <= 1000 nA at ff_hot (200 nA stretch at tt) | 50.4 (stretch) | | | 253 | met (the flow's final netlist: `signoff sim` of both corners, 2026-12-23; 15.6 and 210 with the Yosys netlist) |
+| active power, tt | <= 70 uW | 37.2 | | | | met (the flow's final netlist, `signoff sim`, 2026-12-23; 37.1 with the Yosys netlist; the bench is good to about +-2 uW: its 0.1 us steps make the supply current ring) |
 | model residue gain, thresholds | 0.5 %, 0.25 LSB | model not built | | | | pending |
-| sequencer bench failures, RTL and gate netlist | 0 | 0 and 0 | | | | met |
-| sequencer flow slack, DRC | >= 0 ns, 0 | flow not built | | | | pending |
+| sequencer bench failures, RTL, Yosys gate netlist, flow's final netlist | 0 | 0, 0 and 0 | | | | met (`make logic`, 2026-12-23) |
+| sequencer flow setup and hold slack (slow and fast corners), DRC | >= 0 ns, >= 0 ns, 0 | 99.18, 0.134, 0 | | | | met (`signoff sim ... flow`, 2026-12-23) |
 
 Mismatch ramps: `make mc SEED=1` (the ramp with mismatch draws 10001 and 10002 beside the nominal run at
 each corner), run from a clean checkout of 00983e6 with the mc target of 0e88e0b, 2026-12-23, six runs at a
@@ -137,12 +139,40 @@ codes exactly):
 - The comparator bench's decision runs take at most 5 ns a step (2 ns before): the same offsets to within one
   search step and a third less time (`benches/cmp.sp`'s header has the comparison).
 
+## The sequencer's flow
+
+`flow/run.sh OUT_DIR` runs the sequencer through the kit's stock OpenROAD flow (ORFS at `FLOW_HOME`, platform
+sky130hd, `flow/config.mk`, constraints `flow/laufold_seq.sdc`) in OUT_DIR, from synthesis to the final GDS,
+then the platform's KLayout DRC deck on that GDS (a copy run on one thread), then timing after routing
+(`flow/sta.tcl`): one OpenROAD session at each of the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+corners, parasitics extracted afresh with the platform's OpenRCX rules, 5 % early and late derates, clocks
+propagated. `flow/flow_report.py` then prints `setup_slack_ns`, `hold_slack_ns` (the worst of the two corners)
+and `drc_violations` (detailed routing's plus the KLayout deck's), each corner's figures beside them; a missing
+or unreadable report ends the run with an error and none of the three. The RTL is not changed for the flow:
+its clock gate is read as the kit's `dlclkp_1` from a flow-only file (design failures, item 25); the clock
+tree is built of `clkbuf_1` (item 27).
+
+- `make flow` runs it into `build/flow/` (figures in `build/flow/figures.txt`); `make gates` runs it where its
+  inputs changed and writes its final netlist (every placed cell: clock tree, port buffers, taps and fillers;
+  ORFS places no decap cells on sky130hd) as the SPICE netlist of the pd and power benches
+  (`build/gates/laufold_seq.spice`, `hd_cells.spice`); `make logic` runs the sequencer's Icarus bench on the
+  RTL, the Yosys gate netlist (`flow/synth_gates.tcl`) and the flow's final netlist.
+- `signoff sim signoff/laufold.toml flow` runs it afresh in the bench's own folder and judges the rows
+  flow_setup_slack, flow_hold_slack and flow_drc. Its run of 2026-12-23 (this commit's flow): setup slack
+  99.18 ns (slow corner), hold slack 0.134 ns (fast corner; 0.560 ns at slow), 0 violations (0 in detailed
+  routing, 0 of the KLayout deck); 74 s of wall time on one core while other simulations shared the machine.
+  The worst setup slack is that of PD and BIAS_OK to the registers' reset pins, bounded at 100 ns; CLK's
+  own paths have 996 ns or more (the outputs' bound of a quarter period). The worst hold is between two registers of one
+  clock leaf.
+- The routed block: 53.9 um x 53.9 um, 21 flip-flops, the clock gate, 21 clock buffers, 17 port buffers,
+  30 taps (`doc/plots/seq_layout.png`).
+
 ## Set-up
 
 The project needs `signoff`, the sign-off tool of this workplace: it judges every row of the specification;
 its last line is the verdict and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure is on
 the pending list). It also needs the SKY130 kit under `PDK_ROOT`, xschem, ngspice with d_cosim, Icarus Verilog,
-Yosys, Magic, Netgen, KLayout and Python 3 with pytest.
+Yosys, OpenROAD with its flow scripts (ORFS) at `FLOW_HOME`, Magic, Netgen, KLayout and Python 3 with pytest.
 
 - The main job, the 256-sample ramp on the transistor converter, printing the codes: `make sim CORNER=tt`
 - The tests (what CI runs): `bash .ci/run`
@@ -151,14 +181,14 @@ Other targets: `make help`. `make corners` runs the ramp at the four corners, `m
 two mismatch draws of seed N at each (samples N*10000+1 and +2, with the corner's nominal run beside them:
 `signoff sim` takes no single sample); `make wake`, `make sine`, `make ota`, `make cmp`, `make bias`, `make
 noc`, `make pd`, `make power`, `make poweron` run one bench at `CORNER`; `make stage1` draws stage 1 and
-extracts it; `make test` runs pytest and the sequencer's Icarus bench on its RTL and its gate netlist; `make
-signoff` runs every row.
+extracts it; `make flow` runs the sequencer's OpenROAD flow; `make test` runs pytest and the sequencer's Icarus
+bench on its RTL and its two gate netlists; `make signoff` runs every row.
 
 ## Files
 
 `xschem/` leaf cells (schematics and symbols), `spice/` the stages, the stage-1 replica sample-and-hold,
 core and top, `layout/` the Magic scripts of stage 1, `rtl/laufold_seq.sv` the
 sequencer, `benches/` one ngspice deck a bench (`benches/logic/` the sequencer's Icarus bench, `benches/inc/`
-the shared bench sources), `scripts/` measurement (`measure.py`) and helpers, `flow/` the sequencer's synthesis
-to a gate netlist, `signoff/` the configuration, the locked limits and the pending list, `doc/` the review table
+the shared bench sources), `scripts/` measurement (`measure.py`) and helpers, `flow/` the sequencer's OpenROAD
+flow (configuration, constraints, run script, timing and report scripts) and its Yosys synthesis, `signoff/` the configuration, the locked limits and the pending list, `doc/` the review table
 (`doc/design_review.rst`), the design failures, the crossings record and the layout plot, `tests/` pytest with its cases.

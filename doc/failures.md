@@ -10,7 +10,8 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    than its SPICE subcircuit, and `write_spice` connects by the module's order, so a gate netlist read with the
    Liberty cells would have wired pins wrongly; it also wrote the top module flat, without `.SUBCKT`. Fix:
    black boxes written from the kit's `.subckt` lines (`scripts/stdcells.py stubs`), supply pins connected on
-   every cell, and the top mark cleared before `write_spice` (`flow/synth_spice.tcl`).
+   every cell, and the top mark cleared before `write_spice` (`flow/synth_spice.tcl`; since item 25's flow,
+   `flow/final_spice.tcl` writes the flow's final netlist so, its supply pins written by OpenROAD).
 3. **Abc chose lpflow cells.** Technology mapping picked `lpflow_inputiso1p` and `lpflow_isobufsrc`, which the
    flow's platform does not use. Fix: `-dont_use *lpflow*` in `dfflibmap` and `abc`.
 4. **The converter's operating point at ss_cold.** The first ramp runs started from an operating point; at
@@ -64,6 +65,8 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    with `and2_0` (7b68412's deck, run 0, tt, 2026-12-23), count.0 fell at a CLK falling edge (22.5 us) under
    the deck's trtol of 7 and counted 1, 2, 3, 4 on CLKG rising with VALID at 26.5 us under trtol 1. The `and2_4`
    stays (a strong driver for 19 flip-flops and the clock generator costs nothing); no hold race has been shown.
+   The benches now run the flow's final netlist (item 25), where the clock gate is `dlclkp_1` behind a clock
+   tree and CLKG leaves through a `buf_2`; the Yosys netlist (`flow/synth_gates.tcl`) no longer swaps the cell.
 
 10. **Every converter bench stopped at time zero at ss; the non-overlap was a third of the plan's.** (Item 4's
    open end; design review RV2.) The clock generator's starving NMOS, `nfet_01v8` at W = 0.42 um and L = 20 um,
@@ -229,3 +232,35 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    half period after the decisions, or item 23's held decision with one solution) waits until the rest of
    the specification is built. `make mc SEED=2` (nine of its twelve runs, README): ss_cold's two draws fall 6
    and 4 times, spikes of up to 8 codes; those falls were not rerun with probes, so their cause is not shown.
+25. **Yosys refused the flow's clock gate beside the RTL's.** The flow reads the sequencer's clock gate as the
+   kit's `dlclkp_1` from a flow-only file (`flow/laufold_icg_cell.v`), so that the RTL, which the converter
+   benches co-simulate, stays as it is. Given to ORFS as a second Verilog file, it stopped synthesis with
+   "Re-definition of module `$abstract\laufold_icg'": ORFS reads every file with `read_verilog -defer`,
+   which takes one definition of a module. Fix: ORFS's `SYNTH_CANONICALIZE_TCL` hook reads the file with
+   `read_verilog -overwrite` once the RTL's hierarchy is elaborated (`flow/laufold_icg_cell.tcl`).
+26. **The flow's timing script printed a slack of 0 ns that no path had.** The first `flow/sta.tcl` printed
+   its figures with `sta::worst_slack_cmd max` and `min`, an internal call of OpenSTA: 0.0000 at both corners,
+   while its own path reports in the same log gave 99.06 ns of setup and 0.12 ns of hold slack (fast corner,
+   development run, 2026-12-23). A zero meets both rows, so the error would have passed unseen. Fix: the
+   figures come from `sta::worst_slack -max` and `-min`, printed beside `report_worst_slack` (the two agree
+   in every run since), and `flow/flow_report.py` refuses a slack that is not finite or over 1e5 ns (OpenSTA
+   gives 1e30 where nothing is timed), a missing report and a missing or repeated figure.
+27. **The stock clock tree doubled the sequencer's leakage.** The flow's first routed netlist, with ORFS's
+   defaults, had 16 `clkbuf_8` in its clock tree (four of them on the ungated branch, only to match the
+   latency through the clock gate) and `clkdlybuf4s15_1` delay cells as its 17 port buffers. In the pd bench
+   the macro then drew 394 nA at ff_hot, against 210 nA with the Yosys gate netlist (development runs of
+   `signoff sim ... pd --corner ff_hot`, 2026-12-23); the limit is 1000 nA. At 250 kHz the tree needs no
+   drive strength. Fix: `CTS_BUF_LIST = clkbuf_1` (253 nA; port buffers as `buf_2`, which a run without port
+   buffers showed to cost nothing measurable, 252.9 against 252.6 nA), with the same figures of the flow
+   bench: no DRC violation and positive slack at both corners (`flow/config.mk`).
+28. **The sequencer's bench did not compile on the flow's netlist.** Its power-on check forces the count to
+   its terminal value (`force dut.count = 3'd4`); OpenROAD's `write_verilog` keeps the count as three wires,
+   `\count[2]` to `\count[0]`, so Icarus found no `dut.count`. Fix: with `FLOW_NETLIST` defined the bench
+   forces the three wires (`benches/logic/tb_laufold_seq.sv`). As on the Yosys netlist, forcing a register's
+   output wire there does not set the register inside the cell model, so this check is weaker on both gate
+   netlists than on the RTL.
+29. **`make gates` kept the previous flow's netlist.** The first Makefile gave the flow's two Verilog netlists
+   as targets with no recipe behind the flow's `figures.txt`; after the flow ran again, make did not remake the
+   SPICE netlist from them, and the pd and power benches started on the netlist of the run before (seen from
+   the files' times; both runs were stopped). Fix: the SPICE netlist and the bench's compiled
+   netlist depend on `figures.txt` itself, which the flow writes last.
