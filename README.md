@@ -157,6 +157,9 @@ tree is built of `clkbuf_1` (item 27).
   ORFS places no decap cells on sky130hd) as the SPICE netlist of the pd and power benches
   (`build/gates/laufold_seq.spice`, `hd_cells.spice`); `make logic` runs the sequencer's Icarus bench on the
   RTL, the Yosys gate netlist (`flow/synth_gates.tcl`) and the flow's final netlist.
+  The CI's build step, `make -s netlists gates cosim stage1`, from a clean clone of d63f955 (2026-12-23):
+  96 s of wall time, 85 s of it the flow, with the same figures and a SPICE netlist equal to the one that the
+  pd and power figures above were simulated on.
 - `signoff sim signoff/laufold.toml flow` runs it afresh in the bench's own folder and judges the rows
   flow_setup_slack, flow_hold_slack and flow_drc. Its run of 2026-12-23 (this commit's flow): setup slack
   99.18 ns (slow corner), hold slack 0.134 ns (fast corner; 0.560 ns at slow), 0 violations (0 in detailed
