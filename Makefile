@@ -12,6 +12,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
 CONFIG     := signoff/laufold.toml
+JOBS       ?= 4
 CORNERS    := tt ss_cold ss_hot ff_hot
 CORNER     ?= tt
 HD         := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
@@ -27,6 +28,10 @@ help:
 	@echo "make gates               the flow's final netlist as SPICE (the pd and power benches) into $(BUILD)/gates/"
 	@echo "make logic               the sequencer's Icarus bench on the core's model: the RTL and both gate netlists"
 	@echo "                         (failures = N)"
+	@echo "make model               the model bench's nominal run at each corner: the fit into model/fit/CORNER.json;"
+	@echo "                         SEEDS=N: the model bench at tt over N mismatch samples (design review DR4)"
+	@echo "make model-check         the core's real-number model: ramp, sine, residue and thresholds on"
+	@echo "                         MODEL_PARAMS (default model/ideal.params)"
 	@echo "make sim CORNER=tt       the 256-sample ramp on the transistor converter; prints the codes"
 	@echo "make corners             the ramp at every corner: $(CORNERS)"
 	@echo "make mc SEED=1           the ramp at every corner, two mismatch draws of seed SEED (missing codes,"
@@ -147,12 +152,24 @@ $(BUILD)/model/tb_model.vvp: rtl/laufold_seq.sv model/laufold_model.sv model/tb_
 model-check: $(BUILD)/model/tb_model.vvp
 	$(PYTHON) model/run_model.py --params $(MODEL_PARAMS) all
 
+# The model fitted at each corner (the `model` bench's nominal run, signoff sim): model/fit/CORNER.json,
+# committed and generated. With SEEDS=N, the model bench at tt over N mismatch samples of seed 1 (design
+# review DR4; outside CI): signoff prints each figure's spread, dnl_31_lsb and dnl_32_lsb among them.
+SEEDS ?=
+model: ci-prep stage1
+ifeq ($(SEEDS),)
+	@for c in $(CORNERS); do signoff sim $(CONFIG) model --corner $$c --samples 0 --out $(BUILD)/runs/model_$$c \
+	  && $(PYTHON) model/save_fit.py $(BUILD)/runs/model_$$c/spec/model/$$c $$c || exit 1; done
+else
+	signoff sim $(CONFIG) model --corner tt --samples $(SEEDS) --seed 1 -j $(JOBS) --out $(BUILD)/runs/model_seeds
+endif
+
 # ---------------------------------------------------------------- converter benches
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
 
-ci-prep: netlists gates cosim
+ci-prep: netlists gates cosim model-vvp
 
 sim: check-corner ci-prep
 	signoff sim $(CONFIG) ramp --corner $(CORNER)

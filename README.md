@@ -125,9 +125,27 @@ The ideal sine's codes are those of an ideal 6-bit quantiser of the same samples
 is 37.18 dB (6.02 x 6 + 1.76 - 0.5 = 37.38 dB holds for a white quantisation error). With gp_1 = 0.98 and
 thr_1 = 8 mV, code 31 ends at 8 mV (+0.51 LSB) and code 32 at 10.84 mV, where stage 1's residue
 0.98 (2x - 0.5) reaches -0.5 V + 2 LSB, so it is 0.18 LSB wide: a gain error of stage 1 moves the positive
-half's transitions about x = 0.25 V, by 0.15 LSB at the fold for each percent. Not built yet: the fit of
-the parameters to the transistors at each corner and for each mismatch sample (`model/fit.py`, `make
-model`), so the model's rows (DNL, SNDR, residue gain, thresholds) have no run yet.
+half's transitions about x = 0.25 V, by 0.15 LSB at the fold for each percent.
+
+**The fit and the `model` bench.** `model/fit.py` takes every parameter from block simulations of the
+corner and mismatch sample at hand, through signoff's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (stage 1's
+extracted netlist, every other block's schematic): the five stages side by side on their own DC inputs,
+clocked as in the converter (`model/decks/stages.sp`: each stage's gain and effective reference on each side
+from two inputs a side, +-0.12 and +-0.38 V, its unsettled fraction from three readings 400 ns apart, the
+decision time, BIAS_OK's delay); the cmp bench's own deck (stage 1's threshold behind its sampler copy and
+replica hold, and its slewing case, which gives the lag of its decision against the sampled charge); the
+five later comparators' thresholds by binary search (`later_cmp.sp`); kT/C noise from `.noise` of each
+sampling network (`sampler_noise.sp`, an estimate). No parameter is typed in. `model/model_bench.py`, the
+`model` bench, runs the fit, then the model on the fitted file: a ramp of 8192 samples (`dnl_lsb`, and the
+middle codes' DNL), a coherent sine of 1024 samples, 511 periods, 0.472 V (`sndr_db`), and the sine bench's own
+record of 64 samples (`sine_record_sndr_db`, beside the transistors' `sine_sndr`). At each corner's nominal run
+it also measures the model against a fresh transistor run on inputs outside the fit (design review SR1):
+stage 1's residue gain on each side between +-0.2 and +-0.45 V from the model's outputs and from the
+transistors (`gain_err_pct`), and each comparator's threshold found from the model's outputs, around which
+the fresh run puts each comparator's input at +-1/16, 1/8 and 1/4 LSB (the sixth comparator through stage 5
+at +-1/16 and 1/8): the smallest step decided right on both sides bounds the difference (`thr_err_lsb`, an
+upper bound with a resolution of 1/16 LSB; 99 where no step brackets it). `make model` runs the nominal run at
+each corner and writes `model/fit/CORNER.json` (generated; the parameters and the figures).
 
 ### Simulation time (design review RV7)
 

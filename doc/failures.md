@@ -10,7 +10,7 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    than its SPICE subcircuit, and `write_spice` connects by the module's order, so a gate netlist read with the
    Liberty cells would have wired pins wrongly; it also wrote the top module flat, without `.SUBCKT`. Fix:
    black boxes written from the kit's `.subckt` lines (`scripts/stdcells.py stubs`), supply pins connected on
-   every cell, and the top mark cleared before `write_spice` (`flow/synth_spice.tcl`; since item 25's flow,
+   every cell, and the top mark cleared before `write_spice` (`flow/synth_spice.tcl`; since item 30's flow,
    `flow/final_spice.tcl` writes the flow's final netlist so, its supply pins written by OpenROAD).
 3. **Abc chose lpflow cells.** Technology mapping picked `lpflow_inputiso1p` and `lpflow_isobufsrc`, which the
    flow's platform does not use. Fix: `-dont_use *lpflow*` in `dfflibmap` and `abc`.
@@ -65,7 +65,7 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    with `and2_0` (7b68412's deck, run 0, tt, 2026-12-23), count.0 fell at a CLK falling edge (22.5 us) under
    the deck's trtol of 7 and counted 1, 2, 3, 4 on CLKG rising with VALID at 26.5 us under trtol 1. The `and2_4`
    stays (a strong driver for 19 flip-flops and the clock generator costs nothing); no hold race has been shown.
-   The benches now run the flow's final netlist (item 25), where the clock gate is `dlclkp_1` behind a clock
+   The benches now run the flow's final netlist (item 30), where the clock gate is `dlclkp_1` behind a clock
    tree and CLKG leaves through a `buf_2`; the Yosys netlist (`flow/synth_gates.tcl`) no longer swaps the cell.
 
 10. **Every converter bench stopped at time zero at ss; the non-overlap was a third of the plan's.** (Item 4's
@@ -232,7 +232,6 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    half period after the decisions, or item 23's held decision with one solution) waits until the rest of
    the specification is built. `make mc SEED=2` (nine of its twelve runs, README): ss_cold's two draws fall 6
    and 4 times, spikes of up to 8 codes; those falls were not rerun with probes, so their cause is not shown.
-<<<<<<< HEAD
 25. **The model's ramp counted one code too few.** The first reading of the model's 8192-sample ramp
    (`measure.py model-ramp`, 2026-12-23) gave 8191 codes: the reader counts a code when its reading time less
    the latency (3.5 T) is at or after the first counted sampling instant, 30.5 us, and for that first sample
@@ -259,7 +258,6 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    subcircuit, but the Makefile rebuilt it only when `ota_fc.sch` changed, so a changed core left its old copy
    there, which stage 1's LVS and the converter decks read. Fix: `ota_fc.spice` depends on `ota_fc_core.sch`
    and `.sym`.
-=======
 30. **Yosys refused the flow's clock gate beside the RTL's.** The flow reads the sequencer's clock gate as the
    kit's `dlclkp_1` from a flow-only file (`flow/laufold_icg_cell.v`), so that the RTL, which the converter
    benches co-simulate, stays as it is. Given to ORFS as a second Verilog file, it stopped synthesis with
@@ -292,4 +290,26 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    SPICE netlist from them, and the pd and power benches started on the netlist of the run before (seen from
    the files' times; both runs were stopped). Fix: the SPICE netlist and the bench's compiled
    netlist depend on `figures.txt` itself, which the flow writes last.
->>>>>>> 917852940406cf79f2bcbb6f4e6da3b324269654
+35. **The model bench's check latched a wrong sign at trtol 7.** The first agreement run of the model bench
+   (`signoff sim ... model --corner tt`, 2026-12-23) found the sixth comparator deciding 1 for a residue
+   62 mV below its threshold in the stages deck, which, having no XSPICE device, ran at ngspice's default
+   trtol of 7. The same deck with steps of at most 1 ns decided 0, as the threshold says: the simulator's
+   flip, the kind of items 9 and 13. A first fix kept trtol 7 for the fit's run, whose inputs lie 0.12 V or
+   more from every threshold (its residues at tt were within 0.11 mV of those at trtol 1, in a quarter of the
+   time); over the corners' mismatch samples, though, stage 1 then decided 0 for +0.12 V (ff_hot, sample 1).
+   Fix: the deck integrates at trtol 1 in every run, as the converter benches do.
+36. **Behavioural sources made the fit's deck three times slower.** The first stages deck fed each stage
+   from B sources (`V = 0.9 + v(X)/2`): 0.5 us of it took 93 s against 31 s with plain PWL sources, on the
+   same loaded machine (2026-12-23), and a whole run did not end in 10 min. Fix: each side of each input is
+   a PWL source that the fit writes.
+37. **A later comparator's decision does not hold a full period.** The plan has each comparator hold s_k
+   until its next decision, a full period, so that the sequencer reads it mid-way. The model bench's stages
+   deck (`signoff sim ... model --corner tt`, 2026-12-23) shows otherwise for the later comparators: stage 2,
+   which had decided 0 at 12.5 us, took the sign of its next input at 14.574 us, 74 ns after CLKG fell and its
+   sample phase began, two microseconds before the decision at 16.5 us that confirms it; mismatch samples at
+   tt do the same, so the fit's search for the decision time, which began 200 ns before the sampling instant,
+   found no crossing there. The sequencer reads an even stage's bit at CLKG falling, before that change, so
+   the ramp, sine and wake rows read right, but the read's margin is those 74 ns at tt, not half a period.
+   Not fixed yet: the comparator's output latch should hold while the comparator tracks. The fit takes the
+   decision time from the stages whose Q changes at the decision and records the others (`early_q_stages`
+   in `fit.json`).
