@@ -17,6 +17,7 @@ Laufold wake: power-down release to the first code within 1 LSB, from floating n
 * starts above the rising supply and its junctions pull it down towards VDD until the supply is up.
 * The post (benches/wake_post.py) takes the time from PD falling to the first CLK rising edge that reads a
 * valid code within 1 LSB of the settled code: t_wake_us (row wake_time).
+* The record (wake.txt) also holds BIAS_OK, which the datasheet's wake-up plot draws; the post does not read it.
 
 .param wake_case=1
 .param t_rel={(wake_case <= 2) ? 7.55u : ((wake_case <= 4) ? 5.55u : 6.55u)}
@@ -54,11 +55,11 @@ XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufol
 .option klu method=gear
 .control
 set num_threads=1
-save clk pd valid d5 d4 d3 d2 d1 d0
+save clk pd bias_ok valid d5 d4 d3 d2 d1 d0
 tran 0.25u 44u uic
-linearize clk pd valid d5 d4 d3 d2 d1 d0
+linearize clk pd bias_ok valid d5 d4 d3 d2 d1 d0
 set wr_vecnames
 set wr_singlescale
-wrdata wake.txt clk pd valid d5 d4 d3 d2 d1 d0
+wrdata wake.txt clk pd bias_ok valid d5 d4 d3 d2 d1 d0
 .endc
 .end

@@ -13,14 +13,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def _rel(p):
+    try:
+        return str(p.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
 def main(run_dir, corner):
     src = Path(run_dir) / "fit.json"
     rec = json.loads(src.read_text())
     if "params" not in rec or "figures" not in rec:
         sys.exit("save_fit.py: %s has no params or figures" % src)
     out = {
-        "_generated": "by `make model` (model/model_bench.py under signoff sim, nominal run at %s, %s); "
-                      "do not edit: run `make model` again" % (corner, time.strftime("%Y-%m-%d")),
+        "_generated": "by model/save_fit.py (which `make model` calls) from the model bench's nominal run at "
+                      "%s (model/model_bench.py under signoff sim, run folder %s, %s); do not edit: run "
+                      "`make model` again" % (corner, _rel(Path(run_dir)), time.strftime("%Y-%m-%d")),
         "corner": corner,
         "params": rec["params"],
         "figures": rec["figures"],
