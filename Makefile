@@ -20,7 +20,8 @@ HD_LIB     := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE   := $(HD)/spice/sky130_fd_sc_hd.spice
 
 .PHONY: help netlists flow gates cosim logic logic-bench model-vvp model-check model sim corners mc wake sine \
-        poweron ota cmp bias noc pd power test ci-prep check-corner check-seed signoff clean stage1 crossings sch-match
+        poweron ota cmp bias noc pd power power_blocks test ci-prep check-corner check-seed signoff clean stage1 crossings \
+        sch-match datasheet
 
 help:
 	@echo "make netlists            leaf netlists from xschem into $(NETDIR)/"
@@ -42,6 +43,8 @@ help:
 	@echo "make signoff             signoff run $(CONFIG) (every row, every corner: long)"
 	@echo "make stage1              draw stage 1 in Magic ($(S1_DIR)/fold_stage1.gds), match and extract it"
 	@echo "make sch-match SCH_REV=R the drawn leaf schematics against the same cells at git revision R (netgen)"
+	@echo "make datasheet DS_RUN='words'  doc/datasheet.md and its plots from the last sign-off in $(BUILD)/signoff/"
+	@echo "                         (needs matplotlib); BLOCKS=DIR: the power_blocks run, where the sign-off has none"
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -188,7 +191,7 @@ mc: check-seed ci-prep
 	@for c in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$c --samples 2 --seed $(SEED) -j 3 \
 	  --out $(BUILD)/runs/mc$(SEED)_$$c || exit 1; done
 
-wake sine poweron ota cmp bias noc pd power: check-corner ci-prep
+wake sine poweron ota cmp bias noc pd power power_blocks: check-corner ci-prep
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/runs/$@_$(CORNER)
 
 # ---------------------------------------------------------------- stage 1 drawn
@@ -227,6 +230,16 @@ test: logic-bench model-vvp
 
 signoff: ci-prep
 	signoff run $(CONFIG)
+
+# The datasheet (doc/datasheet.md, generated, committed) and its plots (doc/plots/ds_*.png) from the last
+# sign-off's folders; DS_RUN names that sign-off in the datasheet's words (which commit, machine and date).
+SIGNOFF_DIR ?= $(BUILD)/signoff/laufold
+STAGE1_DIR  ?= $(BUILD)/signoff/stage1
+DS_RUN      ?= the last sign-off in $(SIGNOFF_DIR)
+BLOCKS      ?=
+datasheet:
+	$(PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_DIR) --stage1 $(STAGE1_DIR) --run "$(DS_RUN)" \
+	  $(if $(BLOCKS),--blocks $(BLOCKS))
 
 clean:
 	rm -rf $(BUILD)

@@ -91,8 +91,11 @@ figures of the whole table come from the runs listed in the README's results.
      - serious
      - the model bench runs the SystemVerilog model itself and measures gain and thresholds from its outputs, on
        inputs outside the fit
-     - model bench
-     - waits for the model
+     - model bench (its nominal run at each corner; its header says how); planted fault
+       ``stage_cmp_inputs_crossed`` shows that the check can fail
+     - answered: ``signoff sim signoff/laufold.toml model`` at the four corners, 2026-12-23 (commit 1e1fa7c):
+       gain within 0.0575 to 0.0873 %, thresholds within 0.0625 LSB (the check's resolution); the fault gave
+       thr_err_lsb 99 (2026-12-23)
    * - SR2
      - stage 5 loaded by the sixth comparator alone
      - the phase-margin row can miss the lightest load

@@ -147,6 +147,27 @@ at +-1/16 and 1/8): the smallest step decided right on both sides bounds the dif
 upper bound with a resolution of 1/16 LSB; 99 where no step brackets it). `make model` runs the nominal run at
 each corner and writes `model/fit/CORNER.json` (generated; the parameters and the figures).
 
+Figures of the model bench at every corner, its nominal run and 10 mismatch samples each (`signoff sim
+signoff/laufold.toml model -j 7`, commit 1e1fa7c, 2026-12-23, 17 min on 8 cores; `model/fit/CORNER.json` holds
+the nominal fits, written by `model/save_fit.py` from that run). Every row is met at every corner:
+
+| corner | DNL (LSB), nominal; 10 samples | codes 31, 32 (nominal) | SNDR (dB), nominal; 10 samples | sine bench's record: model; transistors | gain error (%) | threshold error (LSB) | wall time (s), nominal; samples |
+|---|---|---|---|---|---|---|---|
+| tt | 0.140; 0.125 to 0.439 | -0.035, -0.140 | 37.09; 36.70 to 37.37 | 36.79; 36.79 | 0.072 | <= 0.0625 | 298; 104 to 130 |
+| ss_cold | 0.132; 0.092 to 0.479 | -0.035, -0.132 | 37.08; 36.74 to 37.35 | 36.72; 37.54 | 0.058 | <= 0.0625 | 342; 112 to 132 |
+| ss_hot | 0.132; 0.101 to 0.463 | -0.035, -0.132 | 37.08; 36.72 to 37.33 | 36.71; 37.68 | 0.074 | <= 0.0625 | 270; 114 to 125 |
+| ff_hot | 0.164; 0.112 to 0.390 | -0.002, -0.164 | 37.13; 36.67 to 37.40 | 36.79; 36.68 | 0.087 | <= 0.0625 | 302; 117 to 135 |
+
+No missing code in any of the 44 model ramps. The one figure on which model and transistors meet, the sine
+bench's own 64-sample record, agrees to within 0.11 dB at tt and ff_hot; at ss_cold and ss_hot the model gives
+0.8 and 1.0 dB less than the transistors (the transistor figures are the sign-off's of da043b1, the README's
+table above), which is not explained yet: a 64-sample record's SNDR moves by tenths of a dB when a code or two
+change by 1 LSB, and the model's record differs from the transistors' in such codes. Every threshold error is
+at the check's resolution, 1/16 LSB. The largest DNL, 0.479 LSB (ss_cold, sample 9), is within 5 % of the
+limit: the mid-code spread of design review DR4 below is what tells whether a wider set of draws holds.
+The model bench's budget, 3 min a run, holds for the mismatch samples (104 to 135 s) but not for the nominal
+runs (270 to 342 s), whose agreement check runs the stages deck twice more on transistors.
+
 ### Simulation time (design review RV7)
 
 Budgets of the issue: the ramp at most 20 min a corner on one core, CI at most 45 min on 8 cores (so that a
@@ -218,7 +239,8 @@ tree is built of `clkbuf_1` (item 32).
 The project needs `signoff`, the sign-off tool of this workplace: it judges every row of the specification;
 its last line is the verdict and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure is on
 the pending list). It also needs the SKY130 kit under `PDK_ROOT`, xschem, ngspice with d_cosim, Icarus Verilog,
-Yosys, OpenROAD with its flow scripts (ORFS) at `FLOW_HOME`, Magic, Netgen, KLayout and Python 3 with pytest.
+Yosys, OpenROAD with its flow scripts (ORFS) at `FLOW_HOME`, Magic, Netgen, KLayout and Python 3 with pytest
+and matplotlib (the datasheet's plots).
 
 - The main job, the 256-sample ramp on the transistor converter, printing the codes: `make sim CORNER=tt`
 - The tests (what CI runs): `bash .ci/run`
@@ -231,7 +253,24 @@ extracts it; `make flow` runs the sequencer's OpenROAD flow; `make sch-match SCH
 schematics against the same cells at git revision R (netgen; the leaf schematics record); `make model-check`
 runs the core's real-number model on `MODEL_PARAMS` (default `model/ideal.params`); `make test` runs pytest (the
 model's harness among the tests) and the sequencer's Icarus bench, on the core's model, on the sequencer's RTL
-and its two gate netlists; `make signoff` runs every row.
+and its two gate netlists; `make signoff` runs every row; `make model` fits the model at each corner
+(`model/fit/CORNER.json`), `make model SEEDS=N` runs the model bench over N further mismatch seeds at tt;
+`make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off's folders.
+
+## Using the macro
+
+The datasheet (`doc/datasheet.md`) gives the pins, the timing and every figure. In short:
+- Supply 1.62 to 1.98 V on VDD (analog and logic share it), VSS ground.
+- Drive INP and INN differentially around VCM, +-0.25 V each side for full scale (x = V(INP) - V(INN)
+  from -0.5 to +0.5 V; the benches drive them through 1 kohm a side). VREFP = 1.15 V, VREFN = 0.65 V and
+  VCM = 0.9 V come from the system (the benches put 20 ohm of pad and wiring in series with each, and the
+  macro's switches draw their charge through them).
+- CLK 250 kHz, 50 % +- 5 % duty. Stage 1 samples as CLK falls; D[5:0] (binary, D5 the MSB) and VALID change
+  on CLK falling 3 periods later: read them on CLK rising.
+- PD = 1 powers the macro down (bias off, clocks stopped, VALID and D low). After PD falls, wait for VALID:
+  the first code it flags is within 1 LSB of the settled code (row `wake_time`, at most 24 us).
+- The sequencer is a gate netlist from the kit's stock OpenROAD flow (`flow/`); the core's stage 1 is drawn
+  (`make stage1`), the rest of the core is not drawn yet.
 
 ## Files
 
@@ -241,6 +280,6 @@ sequencer, `model/` the core's real-number model, its harness, its runner and pa
 ngspice deck a bench (`benches/logic/` the sequencer's Icarus bench, `benches/inc/` the shared bench sources),
 `scripts/` measurement (`measure.py`) and helpers, `flow/` the sequencer's OpenROAD flow (configuration,
 constraints, run script, timing and report scripts) and its Yosys synthesis, `signoff/` the configuration, the
-locked limits and the pending list, `doc/` the review table (`doc/design_review.rst`), the design failures, the
+locked limits and the pending list, `doc/` the datasheet (`doc/datasheet.md`, generated), the review table (`doc/design_review.rst`), the design failures, the
 crossings record, the leaf schematics' record (`doc/schematics.md`) with a plot of each, and the layout plots,
-`tests/` pytest with its cases.
+`tests/` pytest with its cases and `tests/faults/` the planted faults' patches.
