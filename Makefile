@@ -237,9 +237,13 @@ SIGNOFF_DIR ?= $(BUILD)/signoff/laufold
 STAGE1_DIR  ?= $(BUILD)/signoff/stage1
 DS_RUN      ?= the last sign-off in $(SIGNOFF_DIR)
 BLOCKS      ?=
-datasheet:
+DS_OUT      ?= doc/datasheet.md
+DS_PLOTS    ?= doc/plots
+datasheet: $(S1_DIR)/fold_stage1.gds
+	@mkdir -p $(DS_PLOTS) $(dir $(DS_OUT))
+	$${PYTHON_EXE:-python3} layout/plot.py $(S1_DIR)/fold_stage1.gds $(DS_PLOTS)/stage1_layout.png
 	$(PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_DIR) --stage1 $(STAGE1_DIR) --run "$(DS_RUN)" \
-	  $(if $(BLOCKS),--blocks $(BLOCKS))
+	  --out $(DS_OUT) --plots $(DS_PLOTS) $(if $(BLOCKS),--blocks $(BLOCKS))
 
 clean:
 	rm -rf $(BUILD)
