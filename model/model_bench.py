@@ -29,7 +29,12 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST naming the corner's (and sample's) models a
      inputs of the smallest step whose decisions are both right, so that step bounds |model - transistors|:
      thr_err_lsb is the largest such bound over the six comparators (an upper bound, resolution 1/16 LSB);
      a comparator that no step brackets prints 99.
-Each figure prints as `name = value`. Any failed simulation, unread measure or refused record exits 2.
+Each figure prints as `name = value`. Any failed simulation, unread measure or refused record exits 2, with
+one exception: where the model refuses the fitted parameters themselves (its parameter check, for example a
+stage whose fitted residue gain is not positive, as when a stage's sign is inverted and its residue
+saturates), the fit has found a circuit that the model cannot represent. The bench then prints why, and at
+the nominal run thr_err_lsb = 99 (no agreement shown: the model gives no threshold to compare), and no other
+figure: signoff reports every row that reads the missing figures as giving no value.
 """
 import json
 import math
@@ -55,12 +60,19 @@ class BenchError(RuntimeError):
     pass
 
 
+class ModelRefused(BenchError):
+    """The model's parameter check refused the fitted file (a $fatal in read_params at time 0)."""
+
+
 def vvp(params, mode, out, *args):
     if not VVP.is_file():
         raise BenchError("%s not built (make model-vvp)" % VVP)
     cmd = ["vvp", "-n", str(VVP), "+params=%s" % params, "+mode=%s" % mode, "+out=%s" % out] + list(args)
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
     if proc.returncode != 0 or "FATAL" in proc.stdout + proc.stderr:
+        if "Scope: tb_model.core.read_params" in proc.stdout + proc.stderr:
+            raise ModelRefused("the model refused %s: %s" % (params, " ".join(
+                ln.strip() for ln in (proc.stdout + proc.stderr).splitlines() if "FATAL" in ln)))
         raise BenchError("%s: exit %d\n%s%s" % (" ".join(cmd), proc.returncode, proc.stdout, proc.stderr))
     return out
 
@@ -182,7 +194,18 @@ def main():
         p, record = fit.fit(run_dir, int(seed_env or 0))
         params = run_dir / "fit.params"
         fit.write_params(p, params, "corner %s, %s" % (corner, "nominal" if nominal else "sample " + seed_env))
-        figs = model_records(str(params), run_dir)
+        try:
+            figs = model_records(str(params), run_dir)
+        except ModelRefused as e:
+            record["params"] = p
+            record["model_refused"] = str(e)
+            (run_dir / "fit.json").write_text(json.dumps(record, indent=1, sort_keys=True))
+            print("model_bench.py: %s" % e)
+            print("model_bench.py: the fit is not a circuit that the model can represent; no model figure")
+            if nominal:
+                print("model_bench.py: no agreement shown: thr_err_lsb = 99")
+                print("thr_err_lsb = %.4f" % 99.0)
+            return 0
         if nominal:
             gain_err, thr_err, check = agreement(str(params), p, run_dir)
             figs["gain_err_pct"] = gain_err

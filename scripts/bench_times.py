@@ -2,7 +2,9 @@
 """Wall time of each bench run of a sign-off, for the CI log (design review DR8).
 
 Usage: bench_times.py FOLDER. Every run folder under FOLDER holds the deck the tool wrote (run.sp) and the
-simulator's log (run.log); the time between their last changes is that run's wall time. Prints one line a
+simulator's log (run.log), or for a command bench (model, logic, flow) the command line the tool wrote
+(command.log.cmd) and the command's log (command.log); the time between their last changes is that run's
+wall time. Prints one line a
 run (bench, corner or sample, seconds) and the total a bench; exit 2 when no run is found.
 """
 import os
@@ -14,10 +16,11 @@ def main(folder):
     per_bench = defaultdict(float)
     rows = []
     for dirpath, _, files in os.walk(folder):
-        if "run.sp" in files and "run.log" in files:
-            t = os.path.getmtime(os.path.join(dirpath, "run.log")) - os.path.getmtime(os.path.join(dirpath, "run.sp"))
-            rel = os.path.relpath(dirpath, folder)
-            rows.append((rel, t))
+        for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+            if start in files and end in files:
+                t = os.path.getmtime(os.path.join(dirpath, end)) - os.path.getmtime(os.path.join(dirpath, start))
+                rows.append((os.path.relpath(dirpath, folder), t))
+                break
     if not rows:
         print("bench_times.py: no run folder under %s" % folder, file=sys.stderr)
         return 2

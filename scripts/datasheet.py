@@ -32,6 +32,7 @@ import datasheet_plots as plots                   # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 MODEL_BENCHES = {"model"}
+COMMAND_LABELS = {"logic": "RTL and gates", "flow": "routed"}
 
 
 class DatasheetError(Exception):
@@ -58,7 +59,7 @@ def read_values(base):
     with open(need(Path(base) / "spec" / "values.csv")) as f:
         for rec in csv.DictReader(f):
             where = rec["where"]
-            corner = where.split()[0]
+            corner = re.split(r"[ ,]", where)[0]       # "tt", "tt sample 3", "tt, sigma of 30 samples"
             try:
                 v = float(rec["value"])
             except ValueError:
@@ -74,12 +75,24 @@ def read_limits():
     return spec["spec"]
 
 
-def label(row, netlist):
+def stage1_extracted(base, bench):
+    """Whether the bench's runs simulated stage 1's extracted netlist: signoff writes the cells of each run
+    into its folder's cells.spice, the extracted one under the line `* fold_stage1, extracted by Magic`.
+    signoff's own netlist column says "schematic" for such a run, as the other blocks are schematics."""
+    return any("* fold_stage1, extracted by Magic" in c.read_text()
+               for c in (Path(base) / "spec" / bench).glob("*/cells.spice"))
+
+
+def label(row, netlist, base):
     bench = row["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return "model"
+    if netlist == "configured":                  # signoff's word for a command bench's own figures
+        return COMMAND_LABELS.get(bench, bench)
     # signoff's word for a run on a drawn cell's extracted netlist is "layout"
-    return {"layout": "extracted"}.get(netlist, netlist)
+    if netlist == "layout" or stage1_extracted(base, bench):
+        return "extracted"
+    return netlist
 
 
 def worst(row, vals):
@@ -94,7 +107,7 @@ def fmt(v):
     return "%.4g" % v
 
 
-def electrical_table(limits, values, run):
+def electrical_table(limits, values, run, base):
     out = ["| Row | Limit | " + " | ".join(CORNERS) + " | Unit | From |",
            "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     missing = []
@@ -121,9 +134,12 @@ def electrical_table(limits, values, run):
             if n > 1:
                 cell += " (worst of %d)" % n
             cells.append(cell)
-            kinds.add(label(row, w[4]))
+            kinds.add(label(row, w[4], base))
         unit = row.get("unit", "")
         about = row.get("about", "").replace("|", "\\|")
+        if not about and row.get("stretch"):
+            base_row = next((r for r in limits if r["figure"] == row["figure"] and not r.get("stretch")), None)
+            about = "stretch goal on the figure of %s" % ("`%s`" % base_row["name"] if base_row else row["figure"])
         out.append("| `%s`: %s | %s | %s | %s | %s |" % (name, about, lim, " | ".join(cells), unit,
                                                          ", ".join(sorted(kinds)) or "-"))
     return out, missing
@@ -205,7 +221,7 @@ def write(a):
     limits = read_limits()
     values = read_values(base)
     s1 = stage1_figures(a.stage1)
-    table, missing = electrical_table(limits, values, a.run)
+    table, missing = electrical_table(limits, values, a.run, base)
 
     # ---- plots
     t_ramps = [(c, plots.transistor_ramp(need(run_dir(base, "ramp", c) / "ramp.txt"))) for c in CORNERS]
@@ -251,7 +267,9 @@ def write(a):
     w("Every figure here comes from **%s**, written by `make datasheet` at commit %s on %s. Each is labelled "
       "*model* (the real-number SystemVerilog model fitted to block simulations of that corner and sample, stage 1 "
       "extracted), *schematic* (transistors, the leaf cells' schematics) or *extracted* (transistors with stage 1 "
-      "from its layout's extracted netlist, the other blocks from their schematics)."
+      "from its layout's extracted netlist, the other blocks from their schematics); the sequencer's rows are "
+      "labelled *RTL and gates* (its Icarus bench on the RTL and both gate netlists) or *routed* (the OpenROAD "
+      "flow's routed block)."
       % (a.run, commit, time.strftime("%Y-%m-%d")))
     w("")
     w("## Features")

@@ -12,7 +12,8 @@ CASE = os.path.join(ROOT, "tests", "cases", "datasheet")
 
 
 def table():
-    lines, missing = datasheet.electrical_table(datasheet.read_limits(), datasheet.read_values(CASE), "test")
+    lines, missing = datasheet.electrical_table(datasheet.read_limits(), datasheet.read_values(CASE), "test",
+                                                CASE)
     rows = {ln.split("`")[1]: [c.strip() for c in ln.split(" | ")] for ln in lines[2:]}
     return rows, missing
 
@@ -30,7 +31,9 @@ def test_min_row_and_netlist_label():
     rows, _ = table()
     s = rows["sine_sndr"]
     assert s[2] == "36.79" and s[3] == "33.5 (unmet)"
-    assert s[-1].startswith("extracted")
+    assert s[-1] == "extracted |"                     # signoff says schematic; the run's cells hold stage 1's extraction
+    assert rows["active_power"][-1] == "extracted |"  # signoff's word "layout"
+    assert rows["ota_dc_gain"][-1] == "schematic |"   # no extracted cell in its runs
 
 
 def test_row_at_one_corner_and_missing_list():
@@ -44,3 +47,10 @@ def test_row_at_one_corner_and_missing_list():
 def test_missing_folder_fails():
     assert datasheet.main(["--signoff", os.path.join(CASE, "nothing"), "--stage1", CASE, "--run", "test",
                            "--out", os.devnull, "--plots", "/tmp/laufold-ds-test"]) == 2
+
+
+def test_sigma_row_corner_and_command_label():
+    rows, missing = table()
+    assert rows["cmp_offset_stage1"][2] == "1.36"     # where "tt, sigma of 30 samples" is read as tt
+    assert "cmp_offset_stage1 at tt" not in missing
+    assert rows["logic_failures"][-1] == "RTL and gates |"   # signoff's "configured" for a command bench

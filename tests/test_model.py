@@ -223,3 +223,19 @@ def test_bad_parameter_files_stop_the_run(vvp_file, tmp_path, edit, words):
     (tmp_path / "bad.params").write_text(bad)
     proc = run(vvp_file, tmp_path / "bad.params", "threshold", tmp_path / "t.txt")
     assert proc.returncode != 0 and "FATAL" in proc.stdout and words in proc.stdout
+
+
+def test_bench_tells_a_refused_fit_from_a_failed_run(vvp_file, tmp_path, monkeypatch):
+    """model_bench.vvp raises ModelRefused only for the model's own parameter check (a fit that the model
+    cannot represent, as a stage with a negative residue gain); any other failure stays a BenchError."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import model_bench
+    from pathlib import Path
+    monkeypatch.setattr(model_bench, "VVP", Path(vvp_file))
+    bad = params_with(tmp_path, "neg.params", {"gp_2": -5245897.36})
+    with pytest.raises(model_bench.ModelRefused, match="gp_2, gn_2 must be > 0"):
+        model_bench.vvp(str(bad), "threshold", str(tmp_path / "t.txt"))
+    with pytest.raises(model_bench.BenchError) as e:
+        model_bench.vvp(str(IDEAL), "nomode", str(tmp_path / "t.txt"))
+    assert not isinstance(e.value, model_bench.ModelRefused)
+    model_bench.vvp(str(IDEAL), "threshold", str(tmp_path / "t.txt"))

@@ -7,20 +7,23 @@ comparator gives the last bit. A sequencer in SystemVerilog gates the stage cloc
 Gray to binary and holds VALID low until the bias and the OTAs have settled. Targets: under 70 uW converting,
 under 1 uA powered down, a valid code within 24 us of wake-up, one supply of 1.62 to 1.98 V, -20 to 85 C.
 
-**Status: converting on transistors at four corners with stage 1 drawn and extracted.** Every block of the
-plan is built. Stage 1 is drawn in Magic (DRC clean in both decks, LVS matched, extracted with capacitance),
-and every converter row simulates its extracted netlist. The stage-1 comparator decides on a held copy of the
-input (design review RV1). The converter benches integrate with Gear and feed the co-simulated sequencer
-through a bridge with one threshold: with the trapezoidal rule held decisions jumped to the other state in one
-time step, and the old bridge's undefined band made the sequencer clock twice on some edges (design failures,
-items 21 and 22). Every row built so far is met at every corner but one: the ramp's non-monotonic steps at
-ss_cold (3; one of them is a held decision that still jumps in one step under Gear, item 23). Still open, each on
-`signoff/pending` with its reason: that row, the model and its rows, the datasheet, the planted faults, the
-mismatch ramps' seeds 2 and 3 and level-crossing sampling; and, with no row of their own, the simulation-time
-budgets (below) and the falls of the mismatch ramps (held decisions that jump, item 24).
+**Status: the whole specification built but for level-crossing sampling; SIGNOFF OPEN on one row.** Every
+block of the plan is built and converts on transistors at four corners. Stage 1 is drawn in Magic (DRC clean
+in both decks, LVS matched, extracted with capacitance), and every converter row simulates its extracted
+netlist. The stage-1 comparator decides on a held copy of the input (design review RV1). The converter
+benches integrate with Gear and feed the co-simulated sequencer through a bridge with one threshold (design
+failures, items 21 and 22). The core's real-number model is fitted at every corner and mismatch sample from
+block simulations and meets its rows (DNL, SNDR, its agreement with the transistors); the sequencer goes
+through the kit's stock OpenROAD flow; four planted faults show that the checks can fail; `make datasheet`
+writes `doc/datasheet.md`. Every row is met at every corner but one: the ramp's non-monotonic steps at
+ss_cold (3, after three recorded attempts; one is a held decision that jumps in one time step, item 23).
+Still open, each on `signoff/pending` with its reason: that row, the mismatch ramps' seed 2 (three runs not
+run) and level-crossing sampling; and, with no row of their own, the simulation-time budgets (below), the
+falls of the mismatch ramps (item 24) and a later comparator's decision that does not hold a full period
+(item 37).
 The power and power-down benches, which run the sequencer's gate netlist on transistors, integrate at trtol 1:
 at ngspice's default of 7 their flip-flops changed state with no clock edge (item 13, design review RV3).
-That gate netlist is now the sequencer's final netlist from the kit's OpenROAD flow (section "The sequencer's
+That gate netlist is the sequencer's final netlist from the kit's OpenROAD flow (section "The sequencer's
 flow"), routed with no DRC violation and no negative slack at the slow and fast corners.
 
 ```
@@ -34,14 +37,16 @@ flow"), routed with no DRC violation and no negative slack at the slow and fast 
 
 ## Results
 
-Each row of the specification with its limit and the figure at each corner. Unless a row says otherwise, the
-figures come from the clean-clone sign-off of commit da043b1 (`bash .ci/run` with an empty HOME, 2026-12-23,
-44 min on 8 cores, SIGNOFF OPEN; its log prints each bench's wall time), in which every converter row
-simulates stage 1's extracted netlist (capacitance only) with every other block on its schematic. The
-sign-offs of ae481b4 and 6ec1513 before it gave the same figures for every row but three: the comparator
-offsets (its decision runs now take 5 ns steps, not 2) and powered-down current and active power (their
-benches now integrate at trtol 1, design failures, item 13). Rows not met are on `signoff/pending` with their
-reason.
+Each row of the specification with its limit and the figure at each corner, from the development sign-off
+of commit c0eecf5 (`signoff run signoff/laufold.toml` beside `signoff run signoff/stage1.toml`, this machine,
+2026-12-23, 75 min on 8 cores, the last 15 of them shared with other runs), in which every converter row
+simulates stage 1's extracted netlist (capacitance only) with every other block on its schematic, and the
+model's rows fit the model to block simulations with the same extracted stage 1. signoff's netlist column says
+"schematic" for these runs, as most of their cells are schematics; each run's cells file shows the extracted
+stage 1. That run's spec check was OPEN on the one row below; its verdict was SIGNOFF FAIL because one planted
+fault gave an error, not a failure, at one corner (section "Planted faults"), mended after it. Every
+transistor figure equals that of the clean-clone sign-off of da043b1 (2026-12-23), and every model figure that
+of the model bench's run of 1e1fa7c (below). Rows not met are on `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -49,7 +54,10 @@ reason.
 | ramp non-monotonic steps (and at tt alone) | 0 | 0 | 3 | 0 | 0 | unmet at ss_cold after three attempts: pending |
 | ramp DNL, INL (LSB; no row, from the same runs) | - | 0.22, 0.22 | 0.30, 0.53 | 0.22, 0.31 | 0.22, 0.22 | - |
 | near-Nyquist sine SNDR, transistors | >= 34 dB | 36.79 | 37.54 | 37.68 | 36.68 | met |
-| DNL, SNDR (model) | 0.5 LSB; >= 34 dB (36 stretch) | model not built | | | | pending |
+| DNL (model), worst of 10 mismatch samples | <= 0.5 LSB | 0.439 | 0.479 | 0.463 | 0.390 | met |
+| SNDR (model), worst of 10 mismatch samples | >= 34 dB (36 stretch) | 36.70 | 36.74 | 36.72 | 36.67 | met, stretch met |
+| model's stage-1 residue gain against the transistors | <= 0.5 % | 0.072 | 0.058 | 0.074 | 0.087 | met |
+| model's thresholds against the transistors | <= 0.25 LSB | 0.0625 | 0.0625 | 0.0625 | 0.0625 | met (the check's resolution) |
 | OTA DC gain, lowest of the loads | >= 55 dB | 67.5 | 66.2 | 65.8 | 68.0 | met |
 | OTA phase margin, lowest of the loads | >= 60 deg | 85.1 | 83.9 | 85.1 | 85.1 | met |
 | stage 1's loop on its extracted netlist (`signoff/stage1.toml`, same run) | >= 60 deg | 87.4 | 90.8 | 89.3 | 86.9 | met |
@@ -58,11 +66,10 @@ reason.
 | comparator offset sigma, stage 1 (30 samples) | <= 4 mV | 1.36 | 1.28 | 1.28 | 1.89 | met |
 | comparator offset sigma, later (30 samples) | <= 6 mV | 1.98 | 2.03 | 2.03 | 1.94 | met |
 | wake-up to 1 LSB, worst of the six cases | <= 24 us | 22 | 22 | 22 | 22 | met (19 to 22 us over the cases at each corner) |
-| powered-down current | <= 1000 nA at ff_hot (200 nA stretch at tt) | 50.4 (stretch) | | | 253 | met (the flow's final netlist: `signoff sim` of both corners, 2026-12-23; 15.6 and 210 with the Yosys netlist) |
-| active power, tt | <= 70 uW | 37.2 | | | | met (the flow's final netlist, `signoff sim`, 2026-12-23; 37.1 with the Yosys netlist; the bench is good to about +-2 uW: its 0.1 us steps make the supply current ring) |
-| model residue gain, thresholds | 0.5 %, 0.25 LSB | model not built | | | | pending |
-| sequencer bench failures, RTL, Yosys gate netlist, flow's final netlist | 0 | 0, 0 and 0 | | | | met (`make logic`, 2026-12-23) |
-| sequencer flow setup and hold slack (slow and fast corners), DRC | >= 0 ns, >= 0 ns, 0 | 99.18, 0.134, 0 | | | | met (`signoff sim ... flow`, 2026-12-23) |
+| powered-down current, the flow's final netlist | <= 1000 nA at ff_hot (200 nA stretch at tt) | 50.4 (stretch) | | | 253 | met, stretch met |
+| active power, tt, the flow's final netlist | <= 70 uW | 37.2 | | | | met (the bench is good to about +-2 uW: its 0.1 us steps make the supply current ring) |
+| sequencer bench failures, RTL, Yosys gate netlist, flow's final netlist | 0 | 0, 0 and 0 | | | | met |
+| sequencer flow setup and hold slack (slow and fast corners), DRC | >= 0 ns, >= 0 ns, 0 | 99.18, 0.134, 0 | | | | met |
 
 Mismatch ramps: `make mc SEED=1` (the ramp with mismatch draws 10001 and 10002 beside the nominal run at
 each corner), run from a clean checkout of 00983e6 with the mc target of 0e88e0b, 2026-12-23, six runs at a
@@ -202,6 +209,29 @@ codes exactly):
   each; a circuit with fewer of either is the next thing to try (not tried yet).
 - The comparator bench's decision runs take at most 5 ns a step (2 ns before): the same offsets to within one
   search step and a third less time (`benches/cmp.sp`'s header has the comparison).
+
+## Planted faults
+
+Each is a patch in `tests/faults/` that signoff applies to a copy of the project (its first lines say that it
+is a deliberate test bug), then reruns the check named beside it, which must go from pass to fail. Figures of
+the development sign-off of c0eecf5 (2026-12-23) unless named:
+
+| fault | the slip | caught by | figure on the patched copy |
+|---|---|---|---|
+| `seq_stage3_early` | stage 3's bit taken from its first alignment register, not its second | row `logic_failures` (the sequencer's Icarus bench) | 53 failed checks on the RTL, 53 on the Yosys netlist, 63 on the flow's netlist |
+| `stage_cmp_inputs_crossed` | the later stages' comparator inputs crossed | row `model_thresholds` (the model bench's agreement check) | thr_err_lsb 99 at tt, ss_cold and ff_hot; at ss_hot the sign-off's model bench stopped with an error (below) |
+| `bias_rs_decimal` | the constant-gm resistor drawn 23.5 um long for 235 um | row `active_power` | 494.11 uW (limit 70) |
+| `stage1_vref_labels` (`signoff/stage1.toml`) | VREFP and VREFN labels exchanged on their metal4 spines | LVS of the drawn stage 1 | nets wired differently in layout and schematic |
+
+In that sign-off the second fault was not counted as caught: at ss_hot the fit on the patched copy found
+stage 2's residue gain to be -5.2e6 (its inverted sign saturates the residue at both fit inputs), the model
+refused that parameter file, and the bench exited with an error, which is not a failure of the row. The
+model bench now tells the model's refusal of a fitted file from any other failure: it prints why, prints
+`thr_err_lsb = 99` at a nominal run (no agreement shown: the model gives no threshold to compare) and no other
+figure, so that signoff reports every other row of that run as giving no value
+(`tests/test_model.py::test_bench_tells_a_refused_fit_from_a_failed_run`). On a patched copy at ss_hot
+(`signoff sim signoff/laufold.toml model --corner ss_hot --samples 0`, 2026-12-23) row model_thresholds
+then misses with 99 LSB and row model_gain gives no value.
 
 ## The sequencer's flow
 

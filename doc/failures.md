@@ -313,3 +313,12 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    Not fixed yet: the comparator's output latch should hold while the comparator tracks. The fit takes the
    decision time from the stages whose Q changes at the decision and records the others (`early_q_stages`
    in `fit.json`).
+38. **A planted fault gave an error, not a failure, at one corner.** In the development sign-off of c0eecf5
+   (2026-12-23) the fault `stage_cmp_inputs_crossed` was caught at tt, ss_cold and ff_hot (thr_err_lsb 99),
+   but at ss_hot the fit on the patched copy found stage 2's residue gain to be -5.2e6: with the sign
+   inverted, the residue saturated at both of the fit's inputs on a side, and the slope between them was
+   nearly zero. The model refused that parameter file (gains must be positive), the model bench exited 2,
+   and signoff counts a run with no value as an error of the row, not a failure, so the fault was not
+   caught and the sign-off failed. Fix: the model bench tells the model's refusal of a fitted file from any
+   other failure, prints why and `thr_err_lsb = 99` at a nominal run (no agreement shown) and no other
+   figure (signoff then reports the other rows as giving no value); checked on a patched copy at ss_hot.
