@@ -233,10 +233,12 @@ signoff: ci-prep
 
 # The datasheet (doc/datasheet.md, generated, committed) and its plots (doc/plots/ds_*.png) from the last
 # sign-off's folders; DS_RUN names that sign-off in the datasheet's words (which commit, machine and date).
+# signoff run leaves out the power_blocks bench (no row reads it): BLOCKS is the folder of its run at tt,
+# `make power_blocks CORNER=tt`.
 SIGNOFF_DIR ?= $(BUILD)/signoff/laufold
 STAGE1_DIR  ?= $(BUILD)/signoff/stage1
 DS_RUN      ?= the last sign-off in $(SIGNOFF_DIR)
-BLOCKS      ?=
+BLOCKS      ?= $(BUILD)/runs/power_blocks_tt
 DS_OUT      ?= doc/datasheet.md
 DS_PLOTS    ?= doc/plots
 datasheet: $(S1_DIR)/fold_stage1.gds

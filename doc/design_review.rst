@@ -95,7 +95,9 @@ figures of the whole table come from the runs listed in the README's results.
        ``stage_cmp_inputs_crossed`` shows that the check can fail
      - answered: ``signoff sim signoff/laufold.toml model`` at the four corners, 2026-12-23 (commit 1e1fa7c):
        gain within 0.0575 to 0.0873 %, thresholds within 0.0625 LSB (the check's resolution); the fault gave
-       thr_err_lsb 99 (2026-12-23)
+       thr_err_lsb 99 (2026-12-23); in the development sign-off of c0eecf5 the fault gave thr_err_lsb 99 at
+       three corners and an error at ss_hot, where the model refused the fit (Laufold design failures, item 38);
+       after the fix it misses with 99 at ss_hot too (``signoff sim`` on a patched copy, 2026-12-23)
    * - SR2
      - stage 5 loaded by the sixth comparator alone
      - the phase-margin row can miss the lightest load
@@ -176,8 +178,11 @@ figures of the whole table come from the runs listed in the README's results.
        What dominates is in the README (simulation time): three bursts of 50 to 90 time points at each clock
        edge, at the phase transitions; no fix that keeps the codes has been found yet
      - each bench's wall time in the CI log
-     - open: the ramp takes 42 to 44 min a corner on one core; CI 44 min on 8 cores, inside its 45, but 308 min
-       of CPU, so a 2-core machine would not finish in 120 min (sign-off of da043b1, 2026-12-23; README)
+     - open: the ramp takes 49 to 53 min a corner on one core, the model bench's nominal runs 250 to 273 s
+       (budget 3 min); the whole sign-off 75 min on 8 cores and 501 min of CPU with the model bench and the
+       planted faults, so neither the 45 min on 8 cores nor a 2-core machine's 120 min holds (development
+       sign-off of c0eecf5, 2026-12-23; README, simulation time). Before the model: 44 min and 308 min of CPU
+       (clean-clone sign-off of da043b1)
    * - RV8
      - only a missing code (DNL -1) was tested
      - the DNL test could not see a factor of 2

@@ -17,7 +17,7 @@ block simulations and meets its rows (DNL, SNDR, its agreement with the transist
 through the kit's stock OpenROAD flow; four planted faults show that the checks can fail; `make datasheet`
 writes `doc/datasheet.md`. Every row is met at every corner but one: the ramp's non-monotonic steps at
 ss_cold (3, after three recorded attempts; one is a held decision that jumps in one time step, item 23).
-Still open, each on `signoff/pending` with its reason: that row, the mismatch ramps' seed 2 (three runs not
+Still open, each on `signoff/pending` with its reason: that row, the mismatch ramps' seeds 2 and 3 (runs not
 run) and level-crossing sampling; and, with no row of their own, the simulation-time budgets (below), the
 falls of the mismatch ramps (item 24) and a later comparator's decision that does not hold a full period
 (item 37).
@@ -97,7 +97,23 @@ ss_cold nominal) had not, and have no figure here:
 | 20002 | not finished | 0 / 4 / 0.29 | 0 / 0 / 0.29 | 0 / 0 / 0.29 |
 
 No code is missing; ss_cold's two draws fall 6 and 4 times, spikes of 1 to 8 codes, and draw 20001's ramp
-DNL, 0.56 LSB, is over the 0.5 LSB that the model's DNL row will judge. Seed 3 has not been run: pending.
+DNL, 0.56 LSB, is over the 0.5 LSB that the model's DNL row judges (a row of the model, not of this ramp).
+
+`make mc SEED=3` at tt and ss_cold (draws 30001 and 30002; `signoff sim signoff/laufold.toml ramp --corner C
+--samples 2 --seed 3 -j 3`, the two corners at once, commit c0eecf5, 2026-12-23, 67 to 73 min a run while
+up to ten runs shared 8 cores); ss_hot and ff_hot were not run (the session's time went to the sign-off and
+design review DR4's model runs): pending.
+
+| draw | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| nominal | 0 / 0 / 0.22 | 0 / 3 / 0.30 | not run | not run |
+| 30001 | 0 / 0 / 0.22 | 0 / 4 / 0.30 | not run | not run |
+| 30002 | 0 / 0 / 0.29 | 0 / 0 / 0.29 | not run | not run |
+
+No code is missing and every ramp DNL is under 0.5 LSB; ss_cold's nominal run falls the 3 times of the
+sign-off, and its draw 30001 4 times, each at a code transition: spikes of 7 codes (10 among 3s and 4s) and 5
+codes (40 among 35s and 36s), and two falls of 1 LSB (34 to 33, 41 to 40). Over the three seeds 18 draws have
+run (8 of seed 1, 6 of seed 2, 4 of seed 3) and 9 of them fall somewhere (design failures, item 24).
 
 Block figures with no row of their own (plan targets; from `signoff sim ... BENCH --corner C` at the four
 corners, 2026-12-22, the Laufold crossings record, and where named the sign-off of ae481b4): `noc_clkgen` non-overlap 58 to 99 ns, early lead 11 to
@@ -177,15 +193,19 @@ runs (270 to 342 s), whose agreement check runs the stages deck twice more on tr
 
 ### Simulation time (design review RV7)
 
-Budgets of the issue: the ramp at most 20 min a corner on one core, CI at most 45 min on 8 cores (so that a
-2-core machine stays inside 120 min). Only the second is met, narrowly: the ramp takes over twice its budget,
-and the CPU time is far over what 2 cores give in 120 min. Wall times in the sign-off of da043b1 (each run on
-one core while up to seven others share the machine): ramp 42 to 44 min a corner (2500 to 2611 s), sine 14 to
-15 min a corner (815 to 918 s), the 24 wake runs 2305 s together, the 120 comparator runs 2140 s together,
-active power 329 s; the whole run 44 min (the sign-off itself 2613 s) and 308 min of CPU, so a 2-core machine
-would need about two and a half hours. The sign-off of ae481b4 before it took 48 min and 344 min of CPU (its
-comparator runs 3293 s); the run of 6ec1513 took 75 min on the same machine while a few short development runs
-shared it. What dominates, from a profiled 62 us run at tt (trapezoidal rule, `.option acct`, development
+Budgets of the issues: the ramp at most 20 min a corner on one core, the model bench at most 3 min a run, CI at
+most 45 min on 8 cores (so that a 2-core machine stays inside 120 min). None is met. Wall times in the
+development sign-off of c0eecf5 (2026-12-23; each run on one core while up to seven others share the
+machine; `scripts/bench_times.py` prints them, and CI's log has the same lines): ramp 49 to 53 min a corner
+(2955 to 3182 s), sine 15 to 17 min a corner (926 to 1011 s), the model bench's 44 runs 90 to 151 s each for
+the mismatch samples and 250 to 273 s for the nominal runs (whose agreement check runs the stages deck twice
+more on transistors), the 24 wake runs 2805 s together, the 120 comparator runs 2334 s together, active power
+545 s; the planted faults 32 min more; the whole run 75 min (the last 15 shared with other runs) and 501 min
+of CPU, so a 2-core machine would need more than four hours. With the model bench and the faults added, CI is
+now over its 45 min on 8 cores as well. Earlier: the clean-clone sign-off of da043b1 (no model, no faults)
+took 44 min and 308 min of CPU, with the ramp at 42 to 44 min a corner; that of ae481b4 48 min and 344 min of
+CPU (its comparator runs 3293 s); the run of 6ec1513 75 min on the same machine while a few short development
+runs shared it. What dominates, from a profiled 62 us run at tt (trapezoidal rule, `.option acct`, development
 run): about 1,040 transistors in the core, device evaluation 75 % of the time, 4.8 Newton iterations a time
 point, 28 % of the time points rejected, and 390 accepted points each 4 us period, 340 of them within 100 ns
 of the two clock edges (the phase transitions, six decisions, the bit drivers and the switches). What changed
@@ -278,14 +298,15 @@ and matplotlib (the datasheet's plots).
 Other targets: `make help`. `make corners` runs the ramp at the four corners, `make mc SEED=N` the ramp with
 two mismatch draws of seed N at each (samples N*10000+1 and +2, with the corner's nominal run beside them:
 `signoff sim` takes no single sample); `make wake`, `make sine`, `make ota`, `make cmp`, `make bias`, `make
-noc`, `make pd`, `make power`, `make poweron` run one bench at `CORNER`; `make stage1` draws stage 1 and
+noc`, `make pd`, `make power`, `make power_blocks`, `make poweron` run one bench at `CORNER`; `make stage1` draws stage 1 and
 extracts it; `make flow` runs the sequencer's OpenROAD flow; `make sch-match SCH_REV=R` matches the leaf
 schematics against the same cells at git revision R (netgen; the leaf schematics record); `make model-check`
 runs the core's real-number model on `MODEL_PARAMS` (default `model/ideal.params`); `make test` runs pytest (the
 model's harness among the tests) and the sequencer's Icarus bench, on the core's model, on the sequencer's RTL
 and its two gate netlists; `make signoff` runs every row; `make model` fits the model at each corner
 (`model/fit/CORNER.json`), `make model SEEDS=N` runs the model bench over N further mismatch seeds at tt;
-`make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off's folders.
+`make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off's folders and the run of
+`make power_blocks CORNER=tt` (the supply current of each block; no row reads it, so `signoff run` leaves it out).
 
 ## Using the macro
 
