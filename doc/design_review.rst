@@ -54,7 +54,10 @@ figures of the whole table come from the runs listed in the README's results.
      - serious
      - mid-code offset budget sigma(c1 + o1 + (c2 + o2)/2 + ...) <= 2.0 mV
      - the model over 100 further seeds at tt, sigma of DNL at codes 31 and 32
-     - waits for the model
+     - open: sigma 0.290 LSB (code 31) and 0.238 LSB (code 32), 13 of 100 draws over 0.5 LSB, worst 1.049 LSB,
+       all at the middle codes (``signoff sim ... model --corner tt --samples 100 --seed 1``, commit 6ff2249,
+       2026-12-23; README). The budget's 2.0 mV (0.128 LSB) is not met: stage 1's residue offset (sigma
+       6.7 mV in the fits) dominates, not its comparator (1.19 mV); Laufold design failures, item 39
    * - DR5
      - a full-scale near-Nyquist sine at ss_cold
      - stage-1 sampler and comparator see different inputs

@@ -17,7 +17,8 @@ block simulations and meets its rows (DNL, SNDR, its agreement with the transist
 through the kit's stock OpenROAD flow; four planted faults show that the checks can fail; `make datasheet`
 writes `doc/datasheet.md`. Every row is met at every corner but one: the ramp's non-monotonic steps at
 ss_cold (3, after three recorded attempts; one is a held decision that jumps in one time step, item 23).
-Still open, each on `signoff/pending` with its reason: that row, the mismatch ramps' seeds 2 and 3 (runs not
+Still open, each on `signoff/pending` with its reason: that row, the DNL of the middle codes over a wider set
+of draws (13 of 100 further draws over 0.5 LSB, design review DR4), the mismatch ramps' seeds 2 and 3 (runs not
 run) and level-crossing sampling; and, with no row of their own, the simulation-time budgets (below), the
 falls of the mismatch ramps (item 24) and a later comparator's decision that does not hold a full period
 (item 37).
@@ -190,6 +191,27 @@ at the check's resolution, 1/16 LSB. The largest DNL, 0.479 LSB (ss_cold, sample
 limit: the mid-code spread of design review DR4 below is what tells whether a wider set of draws holds.
 The model bench's budget, 3 min a run, holds for the mismatch samples (104 to 135 s) but not for the nominal
 runs (270 to 342 s), whose agreement check runs the stages deck twice more on transistors.
+
+**Design review DR4: the middle codes over 100 further draws.** `signoff sim signoff/laufold.toml model
+--corner tt --samples 100 --seed 1 -j 7` (`make model SEEDS=100`; draws 10001 to 10100, none of them among the
+sign-off's samples 1 to 10; commit 6ff2249, 2026-12-23, 30 min on 8 cores, 188 min of CPU; a first start of the same command
+at -j 2 was stopped after 39 draws, whose figures the second run repeated exactly):
+
+| figure, 100 draws at tt | value |
+|---|---|
+| DNL of code 31: mean, sigma | -0.038 LSB, 0.290 LSB |
+| DNL of code 32: mean, sigma | -0.147 LSB, 0.238 LSB |
+| largest \|DNL\| over 0.5 LSB | 13 of 100 draws, every one at code 31 or 32; worst 1.049 LSB (draw 10082) |
+| SNDR (model), least | 36.30 dB (draw 10040), every draw over 36 dB |
+| missing codes | none |
+
+So the DNL row, met on the sign-off's 10 draws at each corner, does not hold for every draw: about one die in
+eight would miss 0.5 LSB at the middle codes. The plan budgeted the mid-code offset at sigma 2.0 mV
+(0.128 LSB); the model says 0.29 LSB. Over the 100 fits, the DNL of codes 31 and 32 follows stage 1's effective
+references (vp_1 and vn_1, which move together: an offset of the residue, sigma 6.7 mV; correlation 0.88 and
+0.83) far more than stage 1's threshold (sigma 1.19 mV, correlation 0.40 and 0.42): a residue offset of d moves
+the fold's two middle transitions by d/2 at the input. The stage-1 OTA's input offset, doubled by the
+flip-around, is the likely source (not yet shown on transistors). Design failures, item 39; pending.
 
 ### Simulation time (design review RV7)
 

@@ -322,3 +322,12 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    caught and the sign-off failed. Fix: the model bench tells the model's refusal of a fitted file from any
    other failure, prints why and `thr_err_lsb = 99` at a nominal run (no agreement shown) and no other
    figure (signoff then reports the other rows as giving no value); checked on a patched copy at ss_hot.
+39. **The middle codes' DNL does not hold over a wider set of draws.** The model over 100 further mismatch
+   draws at tt (design review DR4; `signoff sim ... model --corner tt --samples 100 --seed 1`, commit 6ff2249,
+   2026-12-23) gives DNL sigma 0.290 LSB at code 31 and 0.238 LSB at code 32, and 13 of the 100 draws over
+   0.5 LSB (worst 1.049 LSB), each at one of those two codes; the sign-off's 10 draws a corner had all passed
+   (worst 0.479 LSB). Cause, from the 100 fits: stage 1's residue offset (its effective references vp_1 and
+   vn_1 move together, sigma 6.7 mV) correlates 0.88 with code 31's DNL, stage 1's comparator threshold
+   (sigma 1.19 mV) 0.40; the plan budgeted the whole mid-code offset at sigma 2.0 mV. Not fixed yet: stage
+   1's OTA offset (doubled by the flip-around) is the likely source; an offset-storing amplify phase or a
+   larger input pair are the candidates, to be shown first on the ota bench with mismatch.
