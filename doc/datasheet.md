@@ -2,7 +2,7 @@
 
 # Laufold: 6-bit, 250 kS/s switched-capacitor folding ADC on SKY130
 
-Every figure here comes from **the development sign-off of c0eecf5 (signoff run of both configurations on this machine, 2026-12-23; the block currents from signoff sim of power_blocks at tt, the same commit and day)**, written by `make datasheet` at commit 2866a4e on 2026-12-23. Each is labelled *model* (the real-number SystemVerilog model fitted to block simulations of that corner and sample, stage 1 extracted), *schematic* (transistors, the leaf cells' schematics) or *extracted* (transistors with stage 1 from its layout's extracted netlist, the other blocks from their schematics); the sequencer's rows are labelled *RTL and gates* (its Icarus bench on the RTL and both gate netlists) or *routed* (the OpenROAD flow's routed block).
+Every figure here comes from **the development sign-off of c0eecf5 (signoff run of both configurations on this machine, 2026-12-23; the block currents from signoff sim of power_blocks at tt, the same commit and day)**, written by `make datasheet` at commit 264986a on 2026-12-23. Each is labelled *model* (the real-number SystemVerilog model fitted to block simulations of that corner and sample, stage 1 extracted), *schematic* (transistors, the leaf cells' schematics) or *extracted* (transistors with stage 1 from its layout's extracted netlist, the other blocks from their schematics); the sequencer's rows are labelled *RTL and gates* (its Icarus bench on the RTL and both gate netlists) or *routed* (the OpenROAD flow's routed block).
 
 ## Features
 
@@ -121,8 +121,9 @@ Stage 1 (`make stage1`: Magic Tcl, the capacitor pairs in common centroid; DRC, 
 
 ## Open items
 
-What the sign-off left open, from `signoff/pending` at commit 2866a4e:
+What the sign-off left open, from `signoff/pending` at commit 264986a:
 
 - `mc`: `make mc SEED=1`, most of `SEED=2` and half of `SEED=3` run (2026-12-23, README): no missing code in the 18 draws that ran, but falls in 9 of them, up to 6 a ramp, and ramp DNL up to 0.56 LSB (ss_cold, draw 20001) (design failures, item 24); not run: three runs of seed 2 (tt draw 20002, ff_hot draw 20001, the ss_cold nominal) and seed 3 at ss_hot and ff_hot
 - `level-crossing`: level-crossing sampling is later work in the specification
 - `laufold:spec:ramp_nonmonotonic`: third attempt, Gear and the one-threshold bridge (clean-clone sign-off, 2026-12-23): 3 falls at ss_cold, one of 8 codes (code 8 among 0s, the input just below -0.5 V, past the end of the range) and two of 1 LSB at code transitions (22 to 21, 30 to 29); tt, ss_hot and ff_hot none. Earlier: 9 at ss_cold and 6 at ss_hot (first-cut comparators), 3 at ss_cold and 1 at tt (trapezoidal rule) (design failures, items 20 to 22); the code-8 fall is a held decision of stage 3 that jumped to the other state in one time step 76 ns after it was made (design failures, item 23), the two 1-LSB falls are not analysed yet
+- `dnl-draws`: the DNL row is met on the sign-off's 10 draws at each corner (worst 0.479 LSB), but the model over 100 further draws at tt (design review DR4, 2026-12-23, README) puts 13 of them over 0.5 LSB (worst 1.049 LSB, draw 10082), all at codes 31 and 32: stage 1's residue offset, sigma 6.7 mV, against a budget of 2.0 mV for the whole mid-code offset (design failures, item 39); not fixed yet
