@@ -184,8 +184,8 @@ figures of the whole table come from the runs listed in the README's results.
      - open: the ramp takes 49 to 53 min a corner on one core, the model bench's nominal runs 250 to 273 s
        (budget 3 min); the whole sign-off 75 min on 8 cores and 501 min of CPU with the model bench and the
        planted faults, so neither the 45 min on 8 cores nor a 2-core machine's 120 min holds (development
-       sign-off of c0eecf5, 2026-12-23; README, simulation time). Before the model: 44 min and 308 min of CPU
-       (clean-clone sign-off of da043b1)
+       sign-off of c0eecf5, 2026-12-23; README, simulation time); the clean-clone CI of 6ff2249 took 79 min
+       on 8 cores. Before the model: 44 min and 308 min of CPU (clean-clone sign-off of da043b1)
    * - RV8
      - only a missing code (DNL -1) was tested
      - the DNL test could not see a factor of 2

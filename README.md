@@ -47,7 +47,10 @@ model's rows fit the model to block simulations with the same extracted stage 1.
 stage 1. That run's spec check was OPEN on the one row below; its verdict was SIGNOFF FAIL because one planted
 fault gave an error, not a failure, at one corner (section "Planted faults"), mended after it. Every
 transistor figure equals that of the clean-clone sign-off of da043b1 (2026-12-23), and every model figure that
-of the model bench's run of 1e1fa7c (below). Rows not met are on `signoff/pending` with their reason.
+of the model bench's run of 1e1fa7c (below). The clean-clone CI of 6ff2249 (`bash .ci/run` with an empty
+HOME, 2026-12-23, 79 min on 8 cores, the sign-off itself 4610 s) wrote a values file equal to that of the
+development sign-off, byte for byte, and ended SIGNOFF OPEN on the same one row (stage 1's sign-off SIGNOFF
+PASS), with all four planted faults caught. Rows not met are on `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -224,7 +227,9 @@ the mismatch samples and 250 to 273 s for the nominal runs (whose agreement chec
 more on transistors), the 24 wake runs 2805 s together, the 120 comparator runs 2334 s together, active power
 545 s; the planted faults 32 min more; the whole run 75 min (the last 15 shared with other runs) and 501 min
 of CPU, so a 2-core machine would need more than four hours. With the model bench and the faults added, CI is
-now over its 45 min on 8 cores as well. Earlier: the clean-clone sign-off of da043b1 (no model, no faults)
+now over its 45 min on 8 cores as well: the clean-clone CI of 6ff2249 took 79 min (build 105 s, tests 5 s,
+sign-off 4610 s with the power_blocks run of 631 s beside it, datasheet 4 s; ramp 3383 to 3598 s a corner,
+average, 13999 s together). Earlier: the clean-clone sign-off of da043b1 (no model, no faults)
 took 44 min and 308 min of CPU, with the ramp at 42 to 44 min a corner; that of ae481b4 48 min and 344 min of
 CPU (its comparator runs 3293 s); the run of 6ec1513 75 min on the same machine while a few short development
 runs shared it. What dominates, from a profiled 62 us run at tt (trapezoidal rule, `.option acct`, development
