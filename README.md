@@ -229,7 +229,7 @@ more on transistors), the 24 wake runs 2805 s together, the 120 comparator runs 
 of CPU, so a 2-core machine would need more than four hours. With the model bench and the faults added, CI is
 now over its 45 min on 8 cores as well: the clean-clone CI of 6ff2249 took 79 min (build 105 s, tests 5 s,
 sign-off 4610 s with the power_blocks run of 631 s beside it, datasheet 4 s; ramp 3383 to 3598 s a corner,
-average, 13999 s together). Earlier: the clean-clone sign-off of da043b1 (no model, no faults)
+13999 s together). Earlier: the clean-clone sign-off of da043b1 (no model, no faults)
 took 44 min and 308 min of CPU, with the ramp at 42 to 44 min a corner; that of ae481b4 48 min and 344 min of
 CPU (its comparator runs 3293 s); the run of 6ec1513 75 min on the same machine while a few short development
 runs shared it. What dominates, from a profiled 62 us run at tt (trapezoidal rule, `.option acct`, development
