@@ -4,8 +4,8 @@
 Usage: bench_times.py FOLDER. Every run folder under FOLDER holds the deck the tool wrote (run.sp) and the
 simulator's log (run.log), or for a command bench (model, logic, flow) the command line the tool wrote
 (command.log.cmd) and the command's log (command.log); the time between their last changes is that run's
-wall time. Prints one line a
-run (bench, corner or sample, seconds) and the total a bench; exit 2 when no run is found.
+wall time. Prints one line a run (bench, corner or sample, seconds) and the total a bench; exit 2 when no run
+is found.
 """
 import os
 import sys
