@@ -4,8 +4,8 @@
 *   per side: Cf = 100 fF (7 x 7 um MIM) from the top plate through a closed tgate_loop to the OTA output,
 *   Cs = 100 fF from the top plate through a closed tgate_loop to VREFP (P side) or VREFN (N side): the
 *   state s = 1; the open second reference switch, the open input switches, the open top-plate reset and the
-*   open output short are drawn for their junctions; top-plate wire 9 fF (as in fold_residue); OTA output wire
-*   21 fF (about 20 fF in fold_residue).
+*   open output short are drawn for their junctions; top-plate wire 36 fF and OTA output wire 50 fF, as stage 1
+*   extracted and as fold_stage now estimates for stages 2-5 (design review RV16).
 *   s1:  the load is stage 2 sampling, through the crossbar (tgate_s, outside the loop): wire 21 fF, comparator
 *        10 fF, and stage 2's Cs and Cf (2 x 100 fF MIM) through its two input switches, top plates at VCM.
 *   s24: the same network and load (stages 2-4 keep C = 100 fF in this first cut), its own OTA.
@@ -77,11 +77,11 @@ XSINF VCM BFN 0 VDD VDD VSS tgate_s
 XSTP PZP VCM 0 VDD VDD VSS tgate_s
 XSTN PZN VCM 0 VDD VDD VSS tgate_s
 XSSH OUTAP OUTAN 0 VDD VDD VSS tgate_s
-* top-plate wire (fold_residue's XCWTP, 2 x 2 um MIM) and OTA output wire
-XCWTP PZP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-XCWTN PZN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-CWAP OUTAP 0 21f
-CWAN OUTAN 0 21f
+* top-plate wire (fold_stage's XCWTP, 4.1 x 4.1 um MIM, 36 fF) and OTA output wire (its XCWAP, 50 fF)
+XCWTP PZP VSS sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1 MF=1 m=1
+XCWTN PZN VSS sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1 MF=1 m=1
+XCWAP OUTAP VSS sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XCWAN OUTAN VSS sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 * DC servo (see the header)
 EDP DP 0 VOL='V(VCM) + 0.5*(V(OUTAP) - V(OUTAN))'
 EDN DN 0 VOL='V(VCM) - 0.5*(V(OUTAP) - V(OUTAN))'

@@ -17,9 +17,8 @@ VINP INPS 0 1.0
 VINN INNS 0 0.8
 XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufold_core
 
-* Gear, not the trapezoidal rule: the trapezoidal rule rings on the latches' stiff nodes, and held decisions
-* jumped to the other state in one time step (design failures, item 21).
-.option klu method=gear
+* integration: the trapezoidal rule with a charge floor below the latches' swing (inc/integration.inc)
+.include inc/integration.inc
 .control
 set num_threads=1
 save clk valid bias_ok vdd d5 d4 d3 d2 d1 d0

@@ -25,9 +25,8 @@ VINN INNS 0 SIN(0.9 {-amp/2} {fin} 0 0 {ph})
 
 XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufold_core
 
-* Gear, not the trapezoidal rule: the trapezoidal rule rings on the latches' stiff nodes, and held decisions
-* jumped to the other state in one time step (design failures, item 21).
-.option klu method=gear
+* integration: the trapezoidal rule with a charge floor below the latches' swing (inc/integration.inc)
+.include inc/integration.inc
 .control
 set num_threads=1
 save clk pd valid d5 d4 d3 d2 d1 d0

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 240 60 240 {}
-L 4 -60 -20 -60 240 {}
-L 4 60 -20 60 240 {}
+L 4 -60 280 60 280 {}
+L 4 -60 -20 -60 280 {}
+L 4 60 -20 60 280 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=CLKG dir=in}
 L 4 -80 0 -60 0 {}
 T {CLKG} -55 -6 0 0 0.2 0.2 {}
@@ -47,11 +47,17 @@ T {PRESET} 55 154 0 1 0.2 0.2 {}
 B 5 77.5 177.5 82.5 182.5 {name=PRESETB dir=out}
 L 4 60 180 80 180 {}
 T {PRESETB} 55 174 0 1 0.2 0.2 {}
-B 5 77.5 197.5 82.5 202.5 {name=VDD dir=inout}
+B 5 77.5 197.5 82.5 202.5 {name=STB1 dir=out}
 L 4 60 200 80 200 {}
-T {VDD} 55 194 0 1 0.2 0.2 {}
-B 5 77.5 217.5 82.5 222.5 {name=VSS dir=inout}
+T {STB1} 55 194 0 1 0.2 0.2 {}
+B 5 77.5 217.5 82.5 222.5 {name=STB2 dir=out}
 L 4 60 220 80 220 {}
-T {VSS} 55 214 0 1 0.2 0.2 {}
-T {@symname} -55 245 0 0 0.2 0.2 {}
+T {STB2} 55 214 0 1 0.2 0.2 {}
+B 5 77.5 237.5 82.5 242.5 {name=VDD dir=inout}
+L 4 60 240 80 240 {}
+T {VDD} 55 234 0 1 0.2 0.2 {}
+B 5 77.5 257.5 82.5 262.5 {name=VSS dir=inout}
+L 4 60 260 80 260 {}
+T {VSS} 55 254 0 1 0.2 0.2 {}
+T {@symname} -55 285 0 0 0.2 0.2 {}
 T {@name} -55 -40 0 0 0.2 0.2 {}

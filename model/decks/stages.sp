@@ -52,7 +52,7 @@ VEN  EN 0 PWL(0 0 2.5u 0 2.502u {vdd})
 VCLK CLKG 0 PULSE(0 {vdd} 4.5u 2n 2n 1.998u 4u)
 
 XBIAS PD IBO1 IBO2 IBO3 IBO4 IBO5 IBC1 IBC2 IBC3 IBC4 IBC5 IBC6 BIAS_OK VDD VSS bias_cgm
-XNOC CLKG EN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB PRESET PRESETB VDD VSS noc_clkgen
+XNOC CLKG EN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB PRESET PRESETB STB1 STB2 VDD VSS noc_clkgen
 
 * stage k's input: differential sources S<k>P, S<k>N = VCM +- x_k/2 (written by the fit, one value a sample),
 * through 1 kohm a side (stage 1: the converter's driver; later stages: of the order of the stage before's
@@ -70,20 +70,20 @@ R5N S5N I5N 1k
 
 XS1 I1P I1N O1P O1N VCM VREFP VREFN PH1 PH1B PH1E PH1EB PH2 PH2B PRESET PRESETB IBO1 IBC1 Q1 Q1B VDD VSS
 + fold_stage1
-XS2 I2P I2N O2P O2N VCM VREFP VREFN PH2 PH2B PH2E PH2EB PH1 PH1B PRESET PRESETB IBO2 IBC2 Q2 Q2B VDD VSS
+XS2 I2P I2N O2P O2N VCM VREFP VREFN PH2 PH2B PH2E PH2EB PH1 PH1B STB2 PRESET PRESETB IBO2 IBC2 Q2 Q2B VDD VSS
 + fold_stage
-XS3 I3P I3N O3P O3N VCM VREFP VREFN PH1 PH1B PH1E PH1EB PH2 PH2B PRESET PRESETB IBO3 IBC3 Q3 Q3B VDD VSS
+XS3 I3P I3N O3P O3N VCM VREFP VREFN PH1 PH1B PH1E PH1EB PH2 PH2B STB1 PRESET PRESETB IBO3 IBC3 Q3 Q3B VDD VSS
 + fold_stage
-XS4 I4P I4N O4P O4N VCM VREFP VREFN PH2 PH2B PH2E PH2EB PH1 PH1B PRESET PRESETB IBO4 IBC4 Q4 Q4B VDD VSS
+XS4 I4P I4N O4P O4N VCM VREFP VREFN PH2 PH2B PH2E PH2EB PH1 PH1B STB2 PRESET PRESETB IBO4 IBC4 Q4 Q4B VDD VSS
 + fold_stage
-XS5 I5P I5N O5P O5N VCM VREFP VREFN PH1 PH1B PH1E PH1EB PH2 PH2B PRESET PRESETB IBO5 IBC5 Q5 Q5B VDD VSS
+XS5 I5P I5N O5P O5N VCM VREFP VREFN PH1 PH1B PH1E PH1EB PH2 PH2B STB1 PRESET PRESETB IBO5 IBC5 Q5 Q5B VDD VSS
 + fold_stage
 * loads: the next stage's input network (stages 2 and 4 sample in phase 2, stages 3 and 5 in phase 1)
 XL1 O1P O1N VCM PH2 PH2B PH2E PH2EB VDD VSS stage_load
 XL2 O2P O2N VCM PH1 PH1B PH1E PH1EB VDD VSS stage_load
 XL3 O3P O3N VCM PH2 PH2B PH2E PH2EB VDD VSS stage_load
 XL4 O4P O4N VCM PH1 PH1B PH1E PH1EB VDD VSS stage_load
-XC6 O5P O5N PH2EB Q6 Q6B IBC6 VDD VSS comparator
+XC6 O5P O5N STB2 Q6 Q6B IBC6 VDD VSS comparator
 
 * the inputs, one value a sample (model/fit.py)
 @@INPUTS@@
