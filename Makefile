@@ -19,7 +19,7 @@ HD         := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 HD_LIB     := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE   := $(HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: help netlists flow gates cosim logic logic-bench model-vvp model-check model sim corners mc wake sine \
+.PHONY: help netlists flow gates cosim logic logic-bench model-vvp model-check model sim corners mc wake sine hold hold_loose converter-prep \
         poweron ota cmp bias noc pd power power_blocks test ci-prep check-corner check-seed signoff clean stage1 crossings \
         sch-match datasheet
 
@@ -38,7 +38,7 @@ help:
 	@echo "make mc SEED=1           the ramp at every corner, two mismatch draws of seed SEED (missing codes,"
 	@echo "                         non-monotonic steps, ramp DNL)"
 	@echo "make wake CORNER=tt      power-down release to the first settled code, its six cases"
-	@echo "make sine|poweron|ota|cmp|bias|noc|pd|power CORNER=tt   one bench at one corner"
+	@echo "make sine|poweron|ota|cmp|bias|noc|hold|hold_loose|pd|power CORNER=tt   one bench at one corner"
 	@echo "make test                the Python tests and the sequencer's bench"
 	@echo "make signoff             signoff run $(CONFIG) (every row, every corner: long)"
 	@echo "make stage1              draw stage 1 in Magic ($(S1_DIR)/fold_stage1.gds), match and extract it"
@@ -174,10 +174,13 @@ check-corner:
 
 ci-prep: netlists gates cosim model-vvp
 
-sim: check-corner ci-prep
+# The converter benches simulate stage 1 as drawn and extracted (design review RV18): they draw it first.
+converter-prep: ci-prep stage1
+
+sim: check-corner converter-prep
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
 
-corners: ci-prep
+corners: converter-prep
 	@for c in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$c --out $(BUILD)/runs/ramp_$$c || exit 1; done
 
 check-seed:
@@ -187,11 +190,14 @@ check-seed:
 # more), so seed SEED gives two draws, samples SEED*10000+1 and +2, beside the corner's nominal run; the three
 # run at once (-j 3), and the corners one after the other. Each run prints missing codes, non-monotonic steps
 # and ramp DNL.
-mc: check-seed ci-prep
+mc: check-seed converter-prep
 	@for c in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$c --samples 2 --seed $(SEED) -j 3 \
 	  --out $(BUILD)/runs/mc$(SEED)_$$c || exit 1; done
 
-wake sine poweron ota cmp bias noc pd power power_blocks: check-corner ci-prep
+wake sine poweron pd power power_blocks: check-corner converter-prep
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/runs/$@_$(CORNER)
+
+ota cmp bias noc hold hold_loose: check-corner ci-prep
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/runs/$@_$(CORNER)
 
 # ---------------------------------------------------------------- stage 1 drawn
@@ -228,7 +234,7 @@ $(S1_DIR)/fold_stage1.gds: layout/stage1.tcl layout/lib.tcl $(addprefix $(S1_DIR
 test: logic-bench model-vvp
 	$(PYTHON) -m pytest -q tests
 
-signoff: ci-prep
+signoff: converter-prep
 	signoff run $(CONFIG)
 
 # The datasheet (doc/datasheet.md, generated, committed) and its plots (doc/plots/ds_*.png) from the last
@@ -242,6 +248,7 @@ BLOCKS      ?= $(BUILD)/runs/power_blocks_tt
 DS_OUT      ?= doc/datasheet.md
 DS_PLOTS    ?= doc/plots
 datasheet: $(S1_DIR)/fold_stage1.gds
+	@test -f $(SIGNOFF_DIR)/spec/values.csv || { echo "make datasheet: no sign-off in $(SIGNOFF_DIR): run 'make signoff' first (and 'make power_blocks CORNER=tt' for the supply current by block)"; exit 2; }
 	@mkdir -p $(DS_PLOTS) $(dir $(DS_OUT))
 	$${PYTHON_EXE:-python3} layout/plot.py $(S1_DIR)/fold_stage1.gds $(DS_PLOTS)/stage1_layout.png
 	$(PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_DIR) --stage1 $(STAGE1_DIR) --run "$(DS_RUN)" \

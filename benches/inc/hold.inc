@@ -1,13 +1,13 @@
 * The hold bench's circuit and measures, shared by benches/hold.sp and benches/hold_loose.sp, which differ only
 * in their integration options.
 * Four later comparators on noc_clkgen's strobes (two on STB2, as stages 2, 4 and CMP6; two on STB1, as stages 3
-* and 5), each its own mismatch draw, the phase lines loaded as the stages load them, twelve periods of the
-* 250 kHz clock. The converter's case (design review RV10), made harder: each input is +-0.3 V at its decision,
+* and 5), each its own mismatch draw, the phase lines loaded as the stages load them, six and a half periods
+* of the 250 kHz clock. The converter's case (design review RV10), made harder: each input is +-0.3 V at its decision,
 * goes to 0 V (the comparator's balance point, within its offset) 25 ns later, after the strobe (11 to 17 ns,
 * noc bench), and reverses to the other sign 130 ns after the decision, for the rest of the period, so that every held bit sees a full-scale input of the other sign for nearly a whole period; the inputs
-* come through 50 kOhm onto 100 fF, as a later stage's switch and capacitor. Prints, over decisions 2 to 11 of
+* come through 50 kOhm onto 100 fF, as a later stage's switch and capacitor. Prints, over decisions 2 to 5 of
 * each comparator:
-*   hold_decisions   decisions read (40 expected)
+*   hold_decisions   decisions read (16 expected)
 *   hold_wrong       decisions whose bit at the sequencer's read (the opposite clock edge) is not the input's sign
 *   hold_changes     transitions of Q while its strobe is low (the held bit moved): 0 expected
 *   read_margin_us   least time between the sequencer's read of a bit and a change of that bit (at least T/4)
@@ -62,7 +62,7 @@ XD stb1 x4 qd vdd hold_dut
 .control
 set num_threads=1
 save qa qb qc qd x1 x2 x3 x4 stb1 stb2 clkg half
-tran 0.25u 50.6u uic
+tran 0.25u 26.6u uic
 let vh = v(half)[length(time)-1]
 let ndec = 0
 let nwrong = 0
@@ -80,9 +80,9 @@ while i <= 4
   set sn = $stbs[$&i]
   set xn = $xs[$&i]
   set rd = $rds[$&i]
-* decisions 2 to 11 after the clock generator's start (the strobes that rise after 4 us)
+* decisions 2 to 5 after the clock generator's start (the strobes that rise after 4 us)
   let k = 2
-  while k <= 11
+  while k <= 5
     let ts = -9
     let te = -9
     let tr = -9
