@@ -1,56 +1,10 @@
 * ota: amplify-phase loops of ota_fc, differential and common mode, with the stage's transistor switches in the amplify state (DR6, RV6)
-*
-* Four copies of one stage's amplify network, each with its own OTA and supply:
-*   per side: Cf = 100 fF (7 x 7 um MIM) from the top plate through a closed tgate_loop to the OTA output,
-*   Cs = 100 fF from the top plate through a closed tgate_loop to VREFP (P side) or VREFN (N side): the
-*   state s = 1; the open second reference switch, the open input switches, the open top-plate reset and the
-*   open output short are drawn for their junctions; top-plate wire 36 fF and OTA output wire 50 fF, as stage 1
-*   extracted and as fold_stage now estimates for stages 2-5 (design review RV16).
-*   s1:  the load is stage 2 sampling, through the crossbar (tgate_s, outside the loop): wire 21 fF, comparator
-*        10 fF, and stage 2's Cs and Cf (2 x 100 fF MIM) through its two input switches, top plates at VCM.
-*   s24: the same network and load (stages 2-4 keep C = 100 fF in this first cut), its own OTA.
-*   s5:  stage 5 drives only the crossbar, the wire (21 fF) and CMP6's input (10 fF): the lightest load.
-*   sw:  s5's network with the outputs held at VCM +- 0.3 V per side (the swing).
-* The OTA is in the amplify phase (PHA high, PHS and PRESET low): its CMFB sense capacitors CC and refresh
-* capacitors CR are both between the outputs and VCMC, CR through the closed PHA switches.
-*
-* Differential loop: Tian's method, differential, at the OTA inputs (break between each top plate and its OTA
-*   input). Run 1: voltage injection +-1 (P, N); run 2: current injection +-1. Tv = -vx/vy, Ti = -ix/iy,
-*   T = (Tv Ti - 1)/(Tv + Ti + 2); PM = 180 + phase(T) at |T| = 1.
-* Common-mode loop: Tian's method at the bench's loop probe VPRB, a 0 V source between ota_fc_core's ports VCMC
-* (the CMFB's control) and VCMG (the sinks' gates), which ota_fc joins; the probe sits where the CMFB's control VCMC
-*   (node A, the CC/CR side, which returns the loop) reaches the sink gates (node B, which the loop leaves).
-*   VPRB is a high-impedance break (capacitors on one side, gates on the other), so both injections are used.
-*   Run 3: VPRB's AC voltage 1 (V(B) - V(A) = 1): Tv = -vA/vB = -vA/(vA + 1). Run 4: 1 A AC into A, VPRB at 0:
-*   the current into B is -i(VPRB), into A 1 + i(VPRB): Ti = -(1 + i)/i. T = (Tv Ti - 1)/(Tv + Ti + 2), the
-*   same combination as above (checked on a loop of known return ratio); PM = 180 + phase(T) at the first and
-*   the last fall of |T| through 1, the lower of the two.
-* DC: each top plate sits at VCM plus half the differential output, through 10 Gohm from an ideal source (a
-*   differential DC servo, nothing at the MHz crossings), so the OTA's input common mode is VCM, as after the
-*   top-plate reset; the differential probe's DC voltage then sets the output: 0 for s1..s5, +-0.3 V per side
-*   for sw. The CMFB charge is held at its operating value by an ideal hold (VCMC - VBN = output CM - VCM, what
-*   the SC CMFB converges to) through 1 Gohm on VCMC: with about 150 fF on VCMC (60 fF of CC and CR, 87 fF of
-*   sink gates) it acts below about 1 kHz, nearly three decades under the CM crossover, and a differential
-*   signal never excites it.
-* Transient cross-check of the CM loop: 0.3 fC into VCMC of each copy (0.1 uA for 3 ns at 50 ns), as a switch's
-*   charge injection would; the output CM then steps by about 5 mV, the closed-loop step T/(1 + T) of the CM
-*   loop. Overshoot os_cm_pct: the peak beyond the final value, over the step (the peak looked for up to 1.6 us
-*   after the kick; the final value at the peak's time, the hold's slow return (about 1.5 % of the step a us)
-*   taken out by a line through 1.7 and 2.4 us after the kick); os_cm_pm_pct is the overshoot that a
-*   two-pole loop of the measured margin would give (zeta = sin PM / (2 sqrt(cos PM)), 0 above 76.3 deg);
-*   tr_cm_ns is the 10-90 % rise, tr_cm_ugf_ns = 0.35/f_cm that of a one-pole loop crossing at f_cm. A step
-*   with no overshoot reads slightly negative, down to about -0.4 %: the hold's return during the last
-*   closed-loop time constant puts the minimum above the line; that is the check's resolution. While the
-*   bench was written, capacitance added on the sink drains lowered the CM margin to check the check: 71 deg
-*   gave 0.8 % (0.8 % predicted), 59 deg 12.0 % (9.5 %).
-* Figures: dc_gain_db_* (OTA differential gain vout/vin at 1 Hz), pm_deg_*, ugf_mhz_*; dc_gain_db and pm_deg are
-*   the lowest over s1, s24, s5; dc_gain_db_sw at +-0.3 V per side; pm_cm_deg_*, ugf_cm_mhz_* (CM crossover)
-*   and t0_cm_db_* (CM loop gain at 1 kHz) for s1, s24, s5, sw; pm_cm_deg the lowest of the four;
-*   cg_vcmg_ff: the sink gates' load on the CMFB, from run 4 at 1 MHz (s1); from the
-*   transient, step_cm_mv_*, os_cm_pct_*, tr_cm_ns_*, beside os_cm_pm_pct_* and tr_cm_ugf_ns_*; iq_ua:
-*   supply current of one OTA with its 0.5 uA IBIAS (the bench's ideal source from the same supply), iq_ota_ua
-*   without it; vocm_op_mv: output CM minus VCM at the operating point; the headroom of the devices that the
-*   swing squeezes, in mV.
+* Four copies of one stage's amplify network (Cf and Cs = 100 fF a side through closed tgate_loop switches, the
+* open switches drawn for their junctions, stage 1's extracted wire loads, RV16), each with its own OTA and load:
+* s1 stage 2 sampling through the crossbar; s24 the same; s5 the crossbar, wire and CMP6 only; sw s5 at +-0.3 V.
+* Prints the rows' dc_gain_db and pm_deg (the lowest over s1, s24, s5) and pm_cm_deg (the lowest of the four),
+* each copy's figures, the CM loop's transient step, the OTA's current and the headroom at the swing; the method
+* of each measure stands beside it.
 
 * one stage's amplify network around one OTA; the load is wired outside
 .subckt ampnet OUTAP OUTAN VCM VREFP VREFN IB VDD VSS PZP PZN PYP PYN
@@ -82,12 +36,18 @@ XCWTP PZP VSS sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1 MF=1 m=1
 XCWTN PZN VSS sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1 MF=1 m=1
 XCWAP OUTAP VSS sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 XCWAN OUTAN VSS sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
-* DC servo (see the header)
+* DC: each top plate sits at VCM plus half the differential output, through 10 Gohm from an ideal source (a
+*   differential DC servo, nothing at the MHz crossings), so the OTA's input common mode is VCM, as after the
+*   top-plate reset; the differential probe's DC voltage then sets the output: 0 for s1..s5, +-0.3 V per side
+*   for sw. The CMFB charge is held at its operating value by an ideal hold (VCMC - VBN = output CM - VCM, what
+*   the SC CMFB converges to) through 1 Gohm on VCMC: with about 150 fF on VCMC (60 fF of CC and CR, 87 fF of
+*   sink gates) it acts below about 1 kHz, nearly three decades under the CM crossover, and a differential
+*   signal never excites it.
 EDP DP 0 VOL='V(VCM) + 0.5*(V(OUTAP) - V(OUTAN))'
 EDN DN 0 VOL='V(VCM) - 0.5*(V(OUTAP) - V(OUTAN))'
 RDP DP PZP 1e10
 RDN DN PZN 1e10
-* CMFB operating charge held (see the header)
+* CMFB operating charge held (the DC note above)
 EH HOLD 0 VOL='V(IB) + (V(OUTAP) + V(OUTAN))/2 - V(VCM)'
 RH HOLD VCMC 1e9
 .ends
@@ -187,6 +147,9 @@ print iq_ua iq_ota_ua vocm_op_mv vout_sw_p_mv vout_sw_n_mv
 print hr_src_mv hr_pcas_mv hr_sink_mv hr_ncas_mv hr_tail_mv
 
 * ---------------- differential loop
+* Differential loop: Tian's method, differential, at the OTA inputs (break between each top plate and its OTA
+*   input). Run 1: voltage injection +-1 (P, N); run 2: current injection +-1. Tv = -vx/vy, Ti = -ix/iy,
+*   T = (Tv Ti - 1)/(Tv + Ti + 2); PM = 180 + phase(T) at |T| = 1.
 * run 1 (ac1): voltage injection
 ac dec 20 1 1g
 * run 2 (ac2): current injection
@@ -209,6 +172,14 @@ alter @iz4n[acmag]=1
 ac dec 20 1 1g
 
 * ---------------- common-mode loop (differential probes back to shorts)
+* Common-mode loop: Tian's method at the bench's loop probe VPRB, a 0 V source between ota_fc_core's ports VCMC
+* (the CMFB's control) and VCMG (the sinks' gates), which ota_fc joins; the probe sits where the CMFB's control VCMC
+*   (node A, the CC/CR side, which returns the loop) reaches the sink gates (node B, which the loop leaves).
+*   VPRB is a high-impedance break (capacitors on one side, gates on the other), so both injections are used.
+*   Run 3: VPRB's AC voltage 1 (V(B) - V(A) = 1): Tv = -vA/vB = -vA/(vA + 1). Run 4: 1 A AC into A, VPRB at 0:
+*   the current into B is -i(VPRB), into A 1 + i(VPRB): Ti = -(1 + i)/i. T = (Tv Ti - 1)/(Tv + Ti + 2), the
+*   same combination as above (checked on a loop of known return ratio); PM = 180 + phase(T) at the first and
+*   the last fall of |T| through 1, the lower of the two.
 alter @iz1p[acmag]=0
 alter @iz1n[acmag]=0
 alter @iz2p[acmag]=0
@@ -431,7 +402,18 @@ end
 print os_cm_pm_pct_s1 os_cm_pm_pct_s24 os_cm_pm_pct_s5 os_cm_pm_pct_sw
 print tr_cm_ugf_ns_s1 tr_cm_ugf_ns_s24 tr_cm_ugf_ns_s5 tr_cm_ugf_ns_sw
 
-* ---------------- transient cross-check of the CM loop: 0.3 fC into VCMC at tkick (see the header)
+* ---------------- transient cross-check of the CM loop
+* Transient cross-check of the CM loop: 0.3 fC into VCMC of each copy (0.1 uA for 3 ns at 50 ns), as a switch's
+*   charge injection would; the output CM then steps by about 5 mV, the closed-loop step T/(1 + T) of the CM
+*   loop. Overshoot os_cm_pct: the peak beyond the final value, over the step (the peak looked for up to 1.6 us
+*   after the kick; the final value at the peak's time, the hold's slow return (about 1.5 % of the step a us)
+*   taken out by a line through 1.7 and 2.4 us after the kick); os_cm_pm_pct is the overshoot that a
+*   two-pole loop of the measured margin would give (zeta = sin PM / (2 sqrt(cos PM)), 0 above 76.3 deg);
+*   tr_cm_ns is the 10-90 % rise, tr_cm_ugf_ns = 0.35/f_cm that of a one-pole loop crossing at f_cm. A step
+*   with no overshoot reads slightly negative, down to about -0.4 %: the hold's return during the last
+*   closed-loop time constant puts the minimum above the line; that is the check's resolution. While the
+*   bench was written, capacitance added on the sink drains lowered the CM margin to check the check: 71 deg
+*   gave 0.8 % (0.8 % predicted), 59 deg 12.0 % (9.5 %).
 tran 0.2n 2.5u 0 1n
 let cm1 = (v(oa1p) + v(oa1n))/2
 let cm2 = (v(oa2p) + v(oa2n))/2

@@ -362,8 +362,10 @@ T {MSN3: NOR pull-down (SAI)} 5360 -10 0 0 0.15 0.15 {}
 T {MSN4: NOR pull-down,
 feedback} 5560 -10 0 0 0.15 0.15 {}
 T {Later-stage comparator (stages 2..5 and CMP6): two-stage preamplifier, StrongARM latch, inverters, NOR SR output latch.
-LAT = 0: preamp tracks, latch reset (OUTA = OUTB = VDD, SR holds). LAT rising: decision; LAT = 1: hold.
-Q = 1 when V(INP) > V(INN) at the LAT rising edge; Q, QB change only at a decision.
+LAT = 0: preamp tracks, latch reset (OUTA = OUTB = VDD, SR holds). LAT rising: decision. LAT is the clock
+generator's strobe over the early lead (11 to 17 ns): the bit is written once and held by the SR latch with the
+StrongARM reset and its inputs released (design review RV10). Q = 1 when V(INP) > V(INN) at the LAT rising edge;
+Q, QB change only at a decision.
 IBIAS: 0.25 uA sourced in at tt into the diode MB; tails 2x and 1x, PMOS bleed reference 0.4x.
 Preamp stages: NMOS pair; load = PMOS bleed source, strong inversion, 80 % of the side current,
 plus an NMOS follower to VDD for the other 20 %: gain about 1/(n (1 - 0.8)) = 3.5 a stage,
@@ -526,3 +528,18 @@ N 0 -600 -120 -600 {}
 N 0 -40 -120 -40 {}
 N 120 -560 2840 -560 {}
 N -40 -80 2340 -80 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5760 -120 0 0 {name=CQ W=4.4 L=4.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 5760 -150 0 0 {name=l27 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 5760 -90 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 -120 0 0 {name=CQB W=4.4 L=4.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4800 -150 0 0 {name=l29 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 4800 -90 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {CQ, CQB: 4.4 x 4.4 um MIM, about 42 fF
+on each held node: the held bit swings
+about 68 fC, so the bit driver's and the
+sequencer's coupling moves it little, and a
+one-step jump of the SR latch is more
+charge than ngspice's step-control floor
+(chgtol, 10 fC) lets pass unseen (design
+failures, item 40); 0.84 um NOR devices
+still set it in under 1 ns} 5820 -200 0 0 0.15 0.15 {}
