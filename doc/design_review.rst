@@ -3,7 +3,8 @@ Laufold review table
 =====================
 
 One row for each finding of the design reviews: DR1 to DR8 (the plan's review), SR1 and SR2 (the plan's
-second review), RV1 to RV8 (the review of the first cut on transistors). Each row gives the failing case, its
+second review), RV1 to RV8 (the review of the first cut on transistors), RV9 to RV18 (the review at the third
+landing; RV11 to RV15 wait for their parts: offsets stored and the level-crossing mode). Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that answers it, and its status. Status words:
 *answered* (the test exists and passed in the run named), *built, not yet run at every corner*, *open* (with
 what is missing), *waits for* (the part it needs is not built). Runs are named by their command and date; the
@@ -194,3 +195,55 @@ figures of the whole table come from the runs listed in the README's results.
        the worst is gone, as signoff judges each wake_case on its own
      - `tests/test_measure.py::test_dnl_sees_a_code_twice_as_wide`
      - answered: pytest passes
+   * - RV9
+     - the whole sign-off on a 2-core machine
+     - about 500 CPU-minutes: CI could not end within 120 minutes on 2 cores
+     - serious
+     - allowances a bench, adding up to 220 CPU-minutes; CPU time of every run in the CI log
+       (`scripts/cpu_monitor.py`, `scripts/bench_times.py --cpu`); cheaper benches by design. A tighter
+       integration floor (chgtol 1e-16) was measured and refused for its cost (Laufold design failures, item 40)
+     - the CI log: each run's wall and CPU time, each bench's sum and the whole sum
+     - open: the sums of the CI of this issue's last commit are in the README (simulation cost); the allowances
+       are not met yet
+   * - RV10
+     - later comparators in evaluation for the whole amplify phase with the input live; held latches that jump in
+       one time step unseen by the step control
+     - falls of the ramp at ss_cold and in 9 of 18 mismatch draws; item 37's decision 74 ns early
+     - serious
+     - the later comparators and CMP6 latch in a strobe from `noc_clkgen` over the early lead (11 to 17 ns) and
+       hold the bit on the SR latch with the StrongARM reset; each held node carries 42 fF, over the step
+       control's charge floor (Laufold design failures, items 40 and 41). `comparator_s1` checked against the same
+       rule: its latch evaluates through the amplify phase, but on the replica's held copy, which no live input
+       moves; its SR latch nodes are not loaded (stage 1 is drawn; a change waits for its redrawing)
+     - noc bench (strobe timing, pulses); hold bench and hold_loose (rows hold_* of the project's configuration,
+       30 samples at four corners); the converter rows; the mismatch ramps that fell
+     - built; figures in the README: the hold rows, the ramp rows at four corners; the nine mismatch draws that
+       fell are not rerun yet (pending mc)
+   * - RV16
+     - stages 2 to 5 with 9 fF on each top plate and 20 fF on each OTA output
+     - settling and margins read optimistic
+     - minor
+     - stage 1's extracted figures on the undrawn stages: 36 fF (4.1 x 4.1 um MIM) on each top plate, 50 fF
+       (4.85 x 4.85 um) on each OTA output, in `fold_stage` and in the ota bench
+     - ota bench at four corners; the converter rows
+     - answered: DC gain unchanged (67.5 dB at tt), phase margin 85.0 to 86.1 deg, CM margin 87.9 to 88.4 deg
+       (`signoff sim ... ota`, four corners, commit 50a5935, 2026-12-24)
+   * - RV17
+     - the README at 363 lines of run history; decks that open with 40 lines of method
+     - a user cannot find what the macro is and does
+     - minor
+     - the README keeps what a user needs; the history moves to the verification record (`doc/verification.md`);
+       the ota bench opens with a title and a short line, its method notes beside the measures
+     - read
+     - answered for the README and the ota bench; the other decks' headers are 1 to 40 lines and were not all
+       rewritten
+   * - RV18
+     - `make sim CORNER=tt` from a fresh clone
+     - stopped at once: no stage-1 layout
+     - serious
+     - every converter target draws and extracts stage 1 first (`converter-prep`); `make datasheet` with no
+       sign-off says which command makes one
+     - `make -n sim CORNER=tt` lists the drawing; the README's commands from a fresh clone
+     - built; the fresh-clone run of `make sim` was not repeated by itself (CI's build draws stage 1 before any
+       bench)
+

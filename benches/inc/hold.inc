@@ -9,7 +9,7 @@
 * each comparator:
 *   hold_decisions   decisions read (16 expected)
 *   hold_wrong       decisions whose bit at the sequencer's read (the opposite clock edge) is not the input's sign
-*   hold_changes     transitions of Q while its strobe is low (the held bit moved): 0 expected
+*   hold_changes     transitions of Q while its strobe is under VDD/10 (the held bit moved): 0 expected
 *   read_margin_us   least time between the sequencer's read of a bit and a change of that bit (at least T/4)
 *   measure_failures measures that did not run (any voids the figures: they print 999)
 .param ib=0.25u
@@ -97,8 +97,12 @@ while i <= 4
     meas tran tr when v(clkg)=$&vh $rd=1 td=$&ts
     meas tran xd find v($xn) at=$&ts
     meas tran qr find v($qn) at=$&tr
-    meas tran tq when v($qn)=$&vh cross=1 td=$&ts
-    meas tran tq2 when v($qn)=$&vh cross=1 td=$&ts2
+* Q may cross while the strobe is still rising (the latch starts once LAT passes a threshold): look from 10 ns
+* before each strobe's half-VDD point
+    let ts0 = ts - 10n
+    let ts20 = ts2 - 10n
+    meas tran tq when v($qn)=$&vh cross=1 td=$&ts0
+    meas tran tq2 when v($qn)=$&vh cross=1 td=$&ts20
     let nbad = nbad + (ts lt 0) + (te lt 0) + (ts2 lt 0) + (tr lt 0) + (qr lt -1) + (xd gt 1) + (tq lt 0) + (tq2 lt 0)
     let ndec = ndec + (ts gt 0) * (qr gt -1)
     let nwrong = nwrong + ((qr gt vh) ne (xd gt 0))
@@ -112,11 +116,12 @@ while i <= 4
     end
     let k = k + 1
   end
-* transitions of Q while its strobe is low, from the second counted strobe on
+* transitions of Q while its strobe is low (under a tenth of VDD: the strobe has not begun), from the second
+* counted strobe on
   let b = v($qn) gt vh
   let n = length(b)
   let d = abs(b[1,n-1] - b[0,n-2])
-  let sl = v($sn)[1,n-1] lt vh
+  let sl = v($sn)[1,n-1] lt (0.2*vh)
   let w = time[1,n-1] gt 8.3u
   let nchg = nchg + mean(d*sl*w)*length(d)
   let i = i + 1

@@ -331,3 +331,43 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    (sigma 1.19 mV) 0.40; the plan budgeted the whole mid-code offset at sigma 2.0 mV. Not fixed yet: stage
    1's OTA offset (doubled by the flip-around) is the likely source; an offset-storing amplify phase or a
    larger input pair are the candidates, to be shown first on the ota bench with mismatch.
+40. **Held decisions: the cause of the jumps, and what it costs to see them.** (Design review RV10; items 21,
+   23, 24 and 37.) The later comparators took LAT from the inverted early sample phase, so their StrongARM
+   stayed in evaluation for the whole amplify phase with its input pair on the live input, and the held bit
+   depended on those devices. They now take a strobe from the clock generator (`noc_clkgen` STB1, STB2) over
+   the early lead, 11 to 17 ns (noc bench at the four corners, 2026-12-24): the bit is written there and
+   held by the SR latch, the StrongARM reset. Found on the way, each on the hold bench (`benches/inc/hold.inc`:
+   four later comparators on the clock generator, each input at +-0.3 V at its decision, 0 V from 25 ns after
+   it, the other sign from 130 ns), development runs of 2026-12-24 at ss_cold unless named:
+   - A first strobe from PHxE falling to just before the other phase rises (68 to 111 ns) held the StrongARM in
+     evaluation through the non-overlap. Under the trapezoidal rule at trtol 7 it jumped to the other state in
+     one 19 ns step 92 ns after a right decision, with its preamplifier still 0.65 V the right way (hold_wrong
+     2 of 40 decisions); the strobe was cut to the early lead.
+   - The held bit's own nodes were a few femtofarads: ngspice's step control bounds each step's error by the
+     charge on each capacitance with chgtol (1e-14 C) as its floor, more than such a node swings. With 5 fF on the
+     held node, Gear at trtol 7 let the SR latch flip with its inputs shut (hold_changes 4; in one run a held bit
+     fell from 1.62 V to 0 in one 6.6 ns step about 90 ns after its decision, as the other phase rose); with
+     20 fF, 2; with 40 fF, 0 (plain ngspice runs, verification record). At trtol 1, the converter decks' value,
+     none of these moved. A floor of chgtol = 1e-16 C removed the flips at trtol 1
+     under either method (with the long strobe; plain ngspice runs), but cost too much: on the ss_cold ramp deck run to 62 us, Gear 188 s, Gear with
+     chgtol 1e-16 381 s, the trapezoidal rule with it 286 s (and 191 s with reltol 3e-3, 217 s with chgtol
+     1e-15); the whole sine with the trapezoidal rule and chgtol 1e-16 had not ended after 52 CPU-minutes at any
+     of the four corners, where Gear at the default takes 15 to 17 (runs stopped, 2026-12-24).
+   - At trtol 7 the decisions themselves went wrong inside the 11 to 17 ns strobes: Gear at trtol 7, ff_hot,
+     the first 11 of 30 mismatch samples (run stopped there): a wrong bit at the read in 3 samples, a decision
+     that did not move Q or that no measure found in 5, 3 clean. trtol 7 was already refused for the converter
+     (items 17 and 22) and is not used; the looser setting of the hold bench is the trapezoidal rule at trtol 1.
+   - The hold bench first searched for each change of Q from the strobe's half-VDD point; Q can change while the
+     strobe is still rising, so a right decision read as a change 4 us later (a read margin of -2 us); it now
+     looks from 10 ns before, and counts a change outside the strobe only while the strobe is under VDD/10.
+   Fix: the strobe over the early lead, and a 4.4 x 4.4 um MIM (about 42 fF) on each of the SR latch's nodes
+   (CQ, CQB in `comparator`), so that the held bit swings about 68 fC, over the step control's floor, and
+   coupling moves it little; the converter decks stay on Gear at the default chgtol (`benches/inc/
+   integration.inc`), and the hold bench runs there and under the trapezoidal rule (hold_loose). Results in the
+   verification record.
+41. **The first strobe pulsed after both phases.** STB2 was first NOR(PH2E, a1), high from PH2E falling until
+   phase 1 began; but between phase 1's end and phase 2's start PH2E and a1 are low as well, so STB2 pulsed
+   there too, deciding stage 2's bit on the wrong half period (hold bench, tt, 2026-12-24: STB2 rising at
+   22.50 us, a CLKG fall). Fix: each strobe is gated by the request of the phase that follows it (STB2 by r1n,
+   low only while CLKG and EN are high), which also keeps it low while parked; the noc bench counts the strobe
+   pulses (8 in four periods, none as a phase starts).

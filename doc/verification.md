@@ -7,7 +7,44 @@ the design-review findings in the review table (`doc/design_review.rst`).
 
 ## Held decisions and the converter's integration (design review RV10)
 
-(see below: filled from this issue's runs)
+The later comparators latch in a strobe from the clock generator over the early lead and hold the bit on their
+SR latch, whose nodes carry 42 fF each (design failures, items 40 and 41). Development runs, this machine,
+2026-12-24, each by `signoff sim` with signoff's start-up file unless named:
+
+- **Strobes** (`signoff sim ... noc --corner C`, the four corners, the strobe over the early lead): each strobe
+  rises 0.7 to 1.6 ns after its early phase falls and lasts 11.1 to 17.2 ns; it ends 57 to 97 ns before the other
+  phase's early copy rises; 8 strobe pulses in four periods (none as a phase starts); both low while parked;
+  static current 0.16 to 0.29 nA as before.
+- **Hold bench, 30 mismatch samples at each corner** (`signoff sim ... hold --samples 30 --seed 1 -j 1` and the
+  same for hold_loose, commit 5b65ff1 with the hold bench's measures of the next commit; 16 decisions a sample):
+
+  | bench (integration) | tt | ss_cold | ss_hot | ff_hot |
+  |---|---|---|---|---|
+  | hold (Gear, trtol 1, as the converter decks): changes / wrong / least read margin | 0 / 0 / 1.996 us | 0 / 0 / 1.994 us | 0 / 0 / 1.994 us | 0 / 0 / 1.997 us |
+  | hold_loose (trapezoidal rule, trtol 1) | 0 / 0 / 1.996 us | 0 / 0 / 1.994 us | 0 / 0 / 1.994 us | 0 / 0 / -2.003 us in 2 samples (10012, 10019), 1.997 us in the others |
+
+  No held bit moved while its strobe was low in the 240 sample runs. Under the trapezoidal rule, in two samples at
+  ff_hot, a StrongARM took the other state within its strobe, 9 ns after a right first decision (sample 10012,
+  in one 0.58 ns step; 10019 not analysed): pending as `hold_loose_read_margin`.
+- **Integration settings on the hold bench** (plain ngspice on signoff's deck of the nominal run at ss_cold,
+  without signoff's start-up file; the strobe over the early lead; 16 decisions; the held node's load set by the
+  bench's capacitor on Q and QB, before CQ and CQB were drawn in the comparator):
+
+  | setting | held node 5 fF | 20 fF | 40 fF |
+  |---|---|---|---|
+  | trapezoidal, trtol 7 | measures that found no decision | 0 | a decision that did not move Q |
+  | Gear, trtol 7 | 4 changes while the strobe was low | 2 | 0 |
+  | trapezoidal, trtol 1 | 0 | 0 | 0 |
+  | Gear, trtol 1 (the converter decks) | 0 | 0 | 0 |
+
+  Cost of a floor of chgtol 1e-16 (plain ngspice, the ss_cold ramp deck run to 62 us, five runs at once): Gear
+  188 s; Gear with chgtol 1e-16 381 s; trapezoidal with it 286 s, with reltol 3e-3 as well 191 s; trapezoidal with
+  chgtol 1e-15 217 s. The whole sine, trapezoidal with chgtol 1e-16, had not ended at any corner after 52
+  CPU-minutes (runs stopped; Gear at the default takes 15 to 17).
+- **Note on reruns**: signoff runs ngspice with a start-up file (`set ngbehavior=hsa`, `set ng_nomodcheck`, ...;
+  the folder named by SPICE_USERINIT_DIR). A run folder's `run.sp` rerun without it gives other figures (for
+  hold_loose sample 10012 at ff_hot, a read margin of 1.997 us for -2.003 us); with it, the same figures. The
+  settings table above was made without it.
 
 ## Earlier circuit: the sign-off of c0eecf5 and the runs before it
 
