@@ -7,309 +7,24 @@ comparator gives the last bit. A sequencer in SystemVerilog gates the stage cloc
 Gray to binary and holds VALID low until the bias and the OTAs have settled. Targets: under 70 uW converting,
 under 1 uA powered down, a valid code within 24 us of wake-up, one supply of 1.62 to 1.98 V, -20 to 85 C.
 
-**Status: the whole specification built but for level-crossing sampling; SIGNOFF OPEN on one row.** Every
-block of the plan is built and converts on transistors at four corners. Stage 1 is drawn in Magic (DRC clean
-in both decks, LVS matched, extracted with capacitance), and every converter row simulates its extracted
-netlist. The stage-1 comparator decides on a held copy of the input (design review RV1). The converter
-benches integrate with Gear and feed the co-simulated sequencer through a bridge with one threshold (design
-failures, items 21 and 22). The core's real-number model is fitted at every corner and mismatch sample from
-block simulations and meets its rows (DNL, SNDR, its agreement with the transistors); the sequencer goes
-through the kit's stock OpenROAD flow; four planted faults show that the checks can fail; `make datasheet`
-writes `doc/datasheet.md`. Every row is met at every corner but one: the ramp's non-monotonic steps at
-ss_cold (3, after three recorded attempts; one is a held decision that jumps in one time step, item 23).
-Still open, each on `signoff/pending` with its reason: that row, the DNL of the middle codes over a wider set
-of draws (13 of 100 further draws over 0.5 LSB, design review DR4), the mismatch ramps' seeds 2 and 3 (runs not
-run) and level-crossing sampling; and, with no row of their own, the simulation-time budgets (below), the
-falls of the mismatch ramps (item 24) and a later comparator's decision that does not hold a full period
-(item 37).
-The power and power-down benches, which run the sequencer's gate netlist on transistors, integrate at trtol 1:
-at ngspice's default of 7 their flip-flops changed state with no clock edge (item 13, design review RV3).
-That gate netlist is the sequencer's final netlist from the kit's OpenROAD flow (section "The sequencer's
-flow"), routed with no DRC violation and no negative slack at the slow and fast corners.
-
 ```
  INP,INN ─▶ STAGE1 ─▶ STAGE2 ─▶ STAGE3 ─▶ STAGE4 ─▶ STAGE5 ─▶ CMP6
  (±0.5 V)    │s1       │s2       │s3       │s4       │s5       │s6
  VREFP,VREFN,VCM ─▶ all stages                                   ▼
- CLK ─▶ SEQUENCER ─(gated clock CLKG, EN)─▶ NOC ─▶ stage phases, PRESET
+ CLK ─▶ SEQUENCER ─(gated clock CLKG, EN)─▶ NOC ─▶ stage phases, latch strobes, PRESET
  PD ──▶ BIAS (start-up, power-down) ─▶ OTAs, comparators;  BIAS_OK ─▶ SEQUENCER
  PD ──▶ SEQUENCER                                 SEQUENCER ─▶ D[5:0], VALID
 ```
 
-## Results
+Stage 1 is drawn in Magic (DRC clean, LVS matched, extracted with capacitance) and every converter row simulates
+its extracted netlist; stages 2 to 5 carry stage 1's extracted wire loads as estimates until they are drawn. The
+stage-1 comparator decides on a held copy of the input; the later comparators write each bit in a strobe over
+the early lead (11 to 17 ns) and hold it on an SR latch with their inputs released (design review RV10). The
+core's real-number SystemVerilog model is fitted at every corner and mismatch sample from block simulations; the
+sequencer goes through the kit's stock OpenROAD flow, and its final netlist runs on transistors in the power
+benches.
 
-Each row of the specification with its limit and the figure at each corner, from the development sign-off
-of commit c0eecf5 (`signoff run signoff/laufold.toml` beside `signoff run signoff/stage1.toml`, this machine,
-2026-12-23, 75 min on 8 cores, the last 15 of them shared with other runs), in which every converter row
-simulates stage 1's extracted netlist (capacitance only) with every other block on its schematic, and the
-model's rows fit the model to block simulations with the same extracted stage 1. signoff's netlist column says
-"schematic" for these runs, as most of their cells are schematics; each run's cells file shows the extracted
-stage 1. That run's spec check was OPEN on the one row below; its verdict was SIGNOFF FAIL because one planted
-fault gave an error, not a failure, at one corner (section "Planted faults"), mended after it. Every
-transistor figure equals that of the clean-clone sign-off of da043b1 (2026-12-23), and every model figure that
-of the model bench's run of 1e1fa7c (below). The clean-clone CI of 6ff2249 (`bash .ci/run` with an empty
-HOME, 2026-12-23, 79 min on 8 cores, the sign-off itself 4610 s) wrote a values file equal to that of the
-development sign-off, byte for byte, and ended SIGNOFF OPEN on the same one row (stage 1's sign-off SIGNOFF
-PASS), with all four planted faults caught. Rows not met are on `signoff/pending` with their reason.
-
-| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
-|---|---|---|---|---|---|---|
-| ramp missing codes (and at tt alone) | 0 | 0 | 0 | 0 | 0 | met |
-| ramp non-monotonic steps (and at tt alone) | 0 | 0 | 3 | 0 | 0 | unmet at ss_cold after three attempts: pending |
-| ramp DNL, INL (LSB; no row, from the same runs) | - | 0.22, 0.22 | 0.30, 0.53 | 0.22, 0.31 | 0.22, 0.22 | - |
-| near-Nyquist sine SNDR, transistors | >= 34 dB | 36.79 | 37.54 | 37.68 | 36.68 | met |
-| DNL (model), worst of 10 mismatch samples | <= 0.5 LSB | 0.439 | 0.479 | 0.463 | 0.390 | met |
-| SNDR (model), worst of 10 mismatch samples | >= 34 dB (36 stretch) | 36.70 | 36.74 | 36.72 | 36.67 | met, stretch met |
-| model's stage-1 residue gain against the transistors | <= 0.5 % | 0.072 | 0.058 | 0.074 | 0.087 | met |
-| model's thresholds against the transistors | <= 0.25 LSB | 0.0625 | 0.0625 | 0.0625 | 0.0625 | met (the check's resolution) |
-| OTA DC gain, lowest of the loads | >= 55 dB | 67.5 | 66.2 | 65.8 | 68.0 | met |
-| OTA phase margin, lowest of the loads | >= 60 deg | 85.1 | 83.9 | 85.1 | 85.1 | met |
-| stage 1's loop on its extracted netlist (`signoff/stage1.toml`, same run) | >= 60 deg | 87.4 | 90.8 | 89.3 | 86.9 | met |
-| OTA common-mode phase margin | >= 60 deg | 87.6 | 87.9 | 88.0 | 87.5 | met |
-| bias start-up to 0.5 % | <= 3 us | 2.06 | 2.26 | 2.22 | 1.87 | met |
-| comparator offset sigma, stage 1 (30 samples) | <= 4 mV | 1.36 | 1.28 | 1.28 | 1.89 | met |
-| comparator offset sigma, later (30 samples) | <= 6 mV | 1.98 | 2.03 | 2.03 | 1.94 | met |
-| wake-up to 1 LSB, worst of the six cases | <= 24 us | 22 | 22 | 22 | 22 | met (19 to 22 us over the cases at each corner) |
-| powered-down current, the flow's final netlist | <= 1000 nA at ff_hot (200 nA stretch at tt) | 50.4 (stretch) | | | 253 | met, stretch met |
-| active power, tt, the flow's final netlist | <= 70 uW | 37.2 | | | | met (the bench is good to about +-2 uW: its 0.1 us steps make the supply current ring) |
-| sequencer bench failures, RTL, Yosys gate netlist, flow's final netlist | 0 | 0, 0 and 0 | | | | met |
-| sequencer flow setup and hold slack (slow and fast corners), DRC | >= 0 ns, >= 0 ns, 0 | 99.18, 0.134, 0 | | | | met |
-
-Mismatch ramps: `make mc SEED=1` (the ramp with mismatch draws 10001 and 10002 beside the nominal run at
-each corner), run from a clean checkout of 00983e6 with the mc target of 0e88e0b, 2026-12-23, six runs at a
-time on 8 cores, 38 to 44 min a corner. Each cell gives missing codes / non-monotonic steps / ramp DNL (LSB):
-
-| draw | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| nominal | 0 / 0 / 0.22 | 0 / 3 / 0.30 | 0 / 0 / 0.22 | 0 / 0 / 0.22 |
-| 10001 | 0 / 0 / 0.29 | 0 / 5 / 0.48 | 0 / 1 / 0.29 | 0 / 1 / 0.48 |
-| 10002 | 0 / 1 / 0.48 | 0 / 2 / 0.48 | 0 / 1 / 0.48 | 0 / 0 / 0.48 |
-
-No draw misses a code and every ramp DNL is under 0.5 LSB, but six of the eight draws fall somewhere: spikes
-of 1 to 3 codes at code transitions (design failures, item 24). The nominal runs give the sign-off's figures
-exactly. The rows judge the nominal run alone, so these falls fail no row, and they are listed here as misses
-of the design.
-
-`make mc SEED=2` (draws 20001 and 20002), run from a clean checkout of acdeaf2, 2026-12-23, all twelve runs at
-once on 8 cores; nine had finished when this was written, the other three (tt 20002, ff_hot 20001, the
-ss_cold nominal) had not, and have no figure here:
-
-| draw | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| nominal | 0 / 0 / 0.22 | not finished | 0 / 0 / 0.22 | 0 / 0 / 0.22 |
-| 20001 | 0 / 0 / 0.22 | 0 / 6 / 0.56 | 0 / 0 / 0.22 | not finished |
-| 20002 | not finished | 0 / 4 / 0.29 | 0 / 0 / 0.29 | 0 / 0 / 0.29 |
-
-No code is missing; ss_cold's two draws fall 6 and 4 times, spikes of 1 to 8 codes, and draw 20001's ramp
-DNL, 0.56 LSB, is over the 0.5 LSB that the model's DNL row judges (a row of the model, not of this ramp).
-
-`make mc SEED=3` at tt and ss_cold (draws 30001 and 30002; `signoff sim signoff/laufold.toml ramp --corner C
---samples 2 --seed 3 -j 3`, the two corners at once, commit c0eecf5, 2026-12-23, 67 to 73 min a run while
-up to ten runs shared 8 cores); ss_hot and ff_hot were not run (the session's time went to the sign-off and
-design review DR4's model runs): pending.
-
-| draw | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| nominal | 0 / 0 / 0.22 | 0 / 3 / 0.30 | not run | not run |
-| 30001 | 0 / 0 / 0.22 | 0 / 4 / 0.30 | not run | not run |
-| 30002 | 0 / 0 / 0.29 | 0 / 0 / 0.29 | not run | not run |
-
-No code is missing and every ramp DNL is under 0.5 LSB; ss_cold's nominal run falls the 3 times of the
-sign-off, and its draw 30001 4 times, each at a code transition: spikes of 7 codes (10 among 3s and 4s) and 5
-codes (40 among 35s and 36s), and two falls of 1 LSB (34 to 33, 41 to 40). Over the three seeds 18 draws have
-run (8 of seed 1, 6 of seed 2, 4 of seed 3) and 9 of them fall somewhere (design failures, item 24).
-
-Block figures with no row of their own (plan targets; from `signoff sim ... BENCH --corner C` at the four
-corners, 2026-12-22, the Laufold crossings record, and where named the sign-off of ae481b4): `noc_clkgen` non-overlap 58 to 99 ns, early lead 11 to
-16 ns; `tgate_in1` sampling time constant 0.5 to 1.9 ns, in-loop switches at most 47.5 kohm; `ota_fc` 1.75 uA
-without its 0.5 uA bias, swing +-0.3 V at every corner; `bias_cgm` 0.40 to 0.65 uA into each OTA and 0.20 to
-0.33 uA into each comparator, BIAS_OK 0.05 to 0.11 us after PD falls, 0.06 to 3.8 nA powered down;
-`comparator_s1` 1.6 to 2.7 uA (mean of 30 samples at each corner), decision 0.6 to 2.4 ns after the amplify
-phase starts, a slewing input's error against the sampled charge at most 1.63 mV (ss_cold, sample 22; the
-plan's bound is 4 mV) over the 120 cmp runs of the sign-off of ae481b4, in 0.25 mV search steps (1.72 mV in
-62.5 uV steps in the clean-clone run of 69327e1), and 0.125 to 0.625 mV at the crossings; later comparators hold their decisions through an input reversal 67 ns after
-each decision (`signoff sim ... hold`, tt and ss_cold, 2026-12-23, and the crossings); the drawn stage 1
-31,483 um2 with 1,845 fF of extracted wiring.
-
-### The core's real-number model
-
-`model/laufold_model.sv` models the five stages and the sixth comparator as the sequencer sees them: at each
-stage's sampling instant it takes the sign against the comparator's threshold (stage 1's comparator sees the
-input `lag1` earlier), adds kT/C noise from a seeded generator, and forms the residue with a gain and an
-effective reference on each side and the unsettled fraction of the amplify phase; its header gives the
-equations. Its parameters come from a text file (`model/ideal.params`: the ideal converter, typed, not
-fitted). `model/tb_model.sv` runs it inside the sequencer's RTL in four modes (ramp, sine, residue,
-threshold); `make model-check` (`MODEL_PARAMS=FILE`) runs all four through `model/run_model.py` and prints
-the figures; `make logic` runs the sequencer's bench on the model. Figures of `make model-check`, 2026-12-23,
-0.9 s for the four runs together (the ramp 0.34 s, the sine 0.06 s):
-
-| parameter file | ramp, 8192 samples: missing, non-monotonic, DNL, INL (LSB) | DNL codes 31, 32 | sine 1024 samples, 511 periods, 0.472 V: SNDR | stage 1's residue slope / 2, each side | thresholds found, largest error |
-|---|---|---|---|---|---|
-| `model/ideal.params` | 0, 0, 0.0076, 0.0058 | -0.0005, -0.0005 | 37.18 dB | 1.000000, 1.000000 | 0.48 uV |
-| `model/tests/gp098_thr8m.params` (gp_1 = 0.98, thr_1 = 8 mV) | 0, 0, 0.82, 0.47 | +0.504, -0.822 | 36.32 dB | 0.980000, 1.000000 | 0.48 uV |
-
-The ideal sine's codes are those of an ideal 6-bit quantiser of the same samples, whose SNDR at 0.472 V peak
-is 37.18 dB (6.02 x 6 + 1.76 - 0.5 = 37.38 dB holds for a white quantisation error). With gp_1 = 0.98 and
-thr_1 = 8 mV, code 31 ends at 8 mV (+0.51 LSB) and code 32 at 10.84 mV, where stage 1's residue
-0.98 (2x - 0.5) reaches -0.5 V + 2 LSB, so it is 0.18 LSB wide: a gain error of stage 1 moves the positive
-half's transitions about x = 0.25 V, by 0.15 LSB at the fold for each percent.
-
-**The fit and the `model` bench.** `model/fit.py` takes every parameter from block simulations of the
-corner and mismatch sample at hand, through signoff's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (stage 1's
-extracted netlist, every other block's schematic): the five stages side by side on their own DC inputs,
-clocked as in the converter (`model/decks/stages.sp`: each stage's gain and effective reference on each side
-from two inputs a side, +-0.12 and +-0.38 V, its unsettled fraction from three readings 400 ns apart, the
-decision time, BIAS_OK's delay); the cmp bench's own deck (stage 1's threshold behind its sampler copy and
-replica hold, and its slewing case, which gives the lag of its decision against the sampled charge); the
-five later comparators' thresholds by binary search (`later_cmp.sp`); kT/C noise from `.noise` of each
-sampling network (`sampler_noise.sp`, an estimate). No parameter is typed in. `model/model_bench.py`, the
-`model` bench, runs the fit, then the model on the fitted file: a ramp of 8192 samples (`dnl_lsb`, and the
-middle codes' DNL), a coherent sine of 1024 samples, 511 periods, 0.472 V (`sndr_db`), and the sine bench's own
-record of 64 samples (`sine_record_sndr_db`, beside the transistors' `sine_sndr`). At each corner's nominal run
-it also measures the model against a fresh transistor run on inputs outside the fit (design review SR1):
-stage 1's residue gain on each side between +-0.2 and +-0.45 V from the model's outputs and from the
-transistors (`gain_err_pct`), and each comparator's threshold found from the model's outputs, around which
-the fresh run puts each comparator's input at +-1/16, 1/8 and 1/4 LSB (the sixth comparator through stage 5
-at +-1/16 and 1/8): the smallest step decided right on both sides bounds the difference (`thr_err_lsb`, an
-upper bound with a resolution of 1/16 LSB; 99 where no step brackets it). `make model` runs the nominal run at
-each corner and writes `model/fit/CORNER.json` (generated; the parameters and the figures).
-
-Figures of the model bench at every corner, its nominal run and 10 mismatch samples each (`signoff sim
-signoff/laufold.toml model -j 7`, commit 1e1fa7c, 2026-12-23, 17 min on 8 cores; `model/fit/CORNER.json` holds
-the nominal fits, written by `model/save_fit.py` from that run). Every row is met at every corner:
-
-| corner | DNL (LSB), nominal; 10 samples | codes 31, 32 (nominal) | SNDR (dB), nominal; 10 samples | sine bench's record: model; transistors | gain error (%) | threshold error (LSB) | wall time (s), nominal; samples |
-|---|---|---|---|---|---|---|---|
-| tt | 0.140; 0.125 to 0.439 | -0.035, -0.140 | 37.09; 36.70 to 37.37 | 36.79; 36.79 | 0.072 | <= 0.0625 | 298; 104 to 130 |
-| ss_cold | 0.132; 0.092 to 0.479 | -0.035, -0.132 | 37.08; 36.74 to 37.35 | 36.72; 37.54 | 0.058 | <= 0.0625 | 342; 112 to 132 |
-| ss_hot | 0.132; 0.101 to 0.463 | -0.035, -0.132 | 37.08; 36.72 to 37.33 | 36.71; 37.68 | 0.074 | <= 0.0625 | 270; 114 to 125 |
-| ff_hot | 0.164; 0.112 to 0.390 | -0.002, -0.164 | 37.13; 36.67 to 37.40 | 36.79; 36.68 | 0.087 | <= 0.0625 | 302; 117 to 135 |
-
-No missing code in any of the 44 model ramps. The one figure on which model and transistors meet, the sine
-bench's own 64-sample record, agrees to within 0.11 dB at tt and ff_hot; at ss_cold and ss_hot the model gives
-0.8 and 1.0 dB less than the transistors (the transistor figures are the sign-off's of da043b1, the README's
-table above), which is not explained yet: a 64-sample record's SNDR moves by tenths of a dB when a code or two
-change by 1 LSB, and the model's record differs from the transistors' in such codes. Every threshold error is
-at the check's resolution, 1/16 LSB. The largest DNL, 0.479 LSB (ss_cold, sample 9), is within 5 % of the
-limit: the mid-code spread of design review DR4 below is what tells whether a wider set of draws holds.
-The model bench's budget, 3 min a run, holds for the mismatch samples (104 to 135 s) but not for the nominal
-runs (270 to 342 s), whose agreement check runs the stages deck twice more on transistors.
-
-**Design review DR4: the middle codes over 100 further draws.** `signoff sim signoff/laufold.toml model
---corner tt --samples 100 --seed 1 -j 7` (`make model SEEDS=100`; draws 10001 to 10100, none of them among the
-sign-off's samples 1 to 10; commit 6ff2249, 2026-12-23, 30 min on 8 cores, 188 min of CPU; a first start of the same command
-at -j 2 was stopped after 39 draws, whose figures the second run repeated exactly):
-
-| figure, 100 draws at tt | value |
-|---|---|
-| DNL of code 31: mean, sigma | -0.038 LSB, 0.290 LSB |
-| DNL of code 32: mean, sigma | -0.147 LSB, 0.238 LSB |
-| largest \|DNL\| over 0.5 LSB | 13 of 100 draws, every one at code 31 or 32; worst 1.049 LSB (draw 10082) |
-| SNDR (model), least | 36.30 dB (draw 10040), every draw over 36 dB |
-| missing codes | none |
-
-So the DNL row, met on the sign-off's 10 draws at each corner, does not hold for every draw: about one die in
-eight would miss 0.5 LSB at the middle codes. The plan budgeted the mid-code offset at sigma 2.0 mV
-(0.128 LSB); the model says 0.29 LSB. Over the 100 fits, the DNL of codes 31 and 32 follows stage 1's effective
-references (vp_1 and vn_1, which move together: an offset of the residue, sigma 6.7 mV; correlation 0.88 and
-0.83) far more than stage 1's threshold (sigma 1.19 mV, correlation 0.40 and 0.42): a residue offset of d moves
-the fold's two middle transitions by d/2 at the input. The stage-1 OTA's input offset, doubled by the
-flip-around, is the likely source (not yet shown on transistors). Design failures, item 39; pending.
-
-### Simulation time (design review RV7)
-
-Budgets of the issues: the ramp at most 20 min a corner on one core, the model bench at most 3 min a run, CI at
-most 45 min on 8 cores (so that a 2-core machine stays inside 120 min). None is met. Wall times in the
-development sign-off of c0eecf5 (2026-12-23; each run on one core while up to seven others share the
-machine; `scripts/bench_times.py` prints them, and CI's log has the same lines): ramp 49 to 53 min a corner
-(2955 to 3182 s), sine 15 to 17 min a corner (926 to 1011 s), the model bench's 44 runs 90 to 151 s each for
-the mismatch samples and 250 to 273 s for the nominal runs (whose agreement check runs the stages deck twice
-more on transistors), the 24 wake runs 2805 s together, the 120 comparator runs 2334 s together, active power
-545 s; the planted faults 32 min more; the whole run 75 min (the last 15 shared with other runs) and 501 min
-of CPU, so a 2-core machine would need more than four hours. With the model bench and the faults added, CI is
-now over its 45 min on 8 cores as well: the clean-clone CI of 6ff2249 took 79 min (build 105 s, tests 5 s,
-sign-off 4610 s with the power_blocks run of 631 s beside it, datasheet 4 s; ramp 3383 to 3598 s a corner,
-13999 s together). Earlier: the clean-clone sign-off of da043b1 (no model, no faults)
-took 44 min and 308 min of CPU, with the ramp at 42 to 44 min a corner; that of ae481b4 48 min and 344 min of
-CPU (its comparator runs 3293 s); the run of 6ec1513 75 min on the same machine while a few short development
-runs shared it. What dominates, from a profiled 62 us run at tt (trapezoidal rule, `.option acct`, development
-run): about 1,040 transistors in the core, device evaluation 75 % of the time, 4.8 Newton iterations a time
-point, 28 % of the time points rejected, and 390 accepted points each 4 us period, 340 of them within 100 ns
-of the two clock edges (the phase transitions, six decisions, the bit drivers and the switches). What changed
-this issue: Gear, needed for the codes, costs about 1.4 times the trapezoidal rule; `.option xtrtol=7` (half
-the run time) gives other codes under either rule and is not used (design failures, items 17, 21, 22); the
-comparator bench's slewing search takes 12 runs, not 16.
-
-Further attempts to win time back without changing a code (development runs, 2026-12-23: the decks of the
-sign-off of 484bae5 rerun with one option line changed; the unchanged deck, rerun so, gave that sign-off's
-codes exactly):
-- 62 us at tt (wake-up and 8 conversions), five runs at a time: Gear as signed off 184 s, with `bypass=1` 132 s,
-  `chgtol=1e-13` 113 s, `reltol=2e-3` 172 s, `xtrtol=2` 155 s.
-- The whole sine with `bypass=1`: 1.36 times faster, but 2 codes at tt and 3 at ss_cold differ by 1 LSB (SNDR
-  36.75 and 37.66 dB against 36.79 and 37.54). With `bypass=1 chgtol=1e-13`: 2.3 times faster, the same codes
-  at tt, but at ss_cold 4 codes differ, one by 14 LSB (21.7 dB), and ss_hot falls to 22.8 dB. Neither keeps
-  the record's codes, so neither is used.
-- Where the time points fall (62 us at tt, Gear, every point written): 578 a 4 us period. Each clock edge brings
-  three bursts of 50 to 90 points, each a few nanoseconds long: CLK, CLKG and the early phase (0 to 10 ns after
-  CLK), the sampling phase's fall (18 ns) and the other phase's rise (78 ns); the rest of each half period takes
-  about 35. So most of the time goes to the six phase transitions a period and the devices that switch at
-  each; a circuit with fewer of either is the next thing to try (not tried yet).
-- The comparator bench's decision runs take at most 5 ns a step (2 ns before): the same offsets to within one
-  search step and a third less time (`benches/cmp.sp`'s header has the comparison).
-
-## Planted faults
-
-Each is a patch in `tests/faults/` that signoff applies to a copy of the project (its first lines say that it
-is a deliberate test bug), then reruns the check named beside it, which must go from pass to fail. Figures of
-the development sign-off of c0eecf5 (2026-12-23) unless named:
-
-| fault | the slip | caught by | figure on the patched copy |
-|---|---|---|---|
-| `seq_stage3_early` | stage 3's bit taken from its first alignment register, not its second | row `logic_failures` (the sequencer's Icarus bench) | 53 failed checks on the RTL, 53 on the Yosys netlist, 63 on the flow's netlist |
-| `stage_cmp_inputs_crossed` | the later stages' comparator inputs crossed | row `model_thresholds` (the model bench's agreement check) | thr_err_lsb 99 at tt, ss_cold and ff_hot; at ss_hot the sign-off's model bench stopped with an error (below) |
-| `bias_rs_decimal` | the constant-gm resistor drawn 23.5 um long for 235 um | row `active_power` | 494.11 uW (limit 70) |
-| `stage1_vref_labels` (`signoff/stage1.toml`) | VREFP and VREFN labels exchanged on their metal4 spines | LVS of the drawn stage 1 | nets wired differently in layout and schematic |
-
-In that sign-off the second fault was not counted as caught: at ss_hot the fit on the patched copy found
-stage 2's residue gain to be -5.2e6 (its inverted sign saturates the residue at both fit inputs), the model
-refused that parameter file, and the bench exited with an error, which is not a failure of the row. The
-model bench now tells the model's refusal of a fitted file from any other failure: it prints why, prints
-`thr_err_lsb = 99` at a nominal run (no agreement shown: the model gives no threshold to compare) and no other
-figure, so that signoff reports every other row of that run as giving no value
-(`tests/test_model.py::test_bench_tells_a_refused_fit_from_a_failed_run`). On a patched copy at ss_hot
-(`signoff sim signoff/laufold.toml model --corner ss_hot --samples 0`, 2026-12-23) row model_thresholds
-then misses with 99 LSB and row model_gain gives no value.
-
-## The sequencer's flow
-
-`flow/run.sh OUT_DIR` runs the sequencer through the kit's stock OpenROAD flow (ORFS at `FLOW_HOME`, platform
-sky130hd, `flow/config.mk`, constraints `flow/laufold_seq.sdc`) in OUT_DIR, from synthesis to the final GDS,
-then the platform's KLayout DRC deck on that GDS (a copy run on one thread), then timing after routing
-(`flow/sta.tcl`): one OpenROAD session at each of the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-corners, parasitics extracted afresh with the platform's OpenRCX rules, 5 % early and late derates, clocks
-propagated. `flow/flow_report.py` then prints `setup_slack_ns`, `hold_slack_ns` (the worst of the two corners)
-and `drc_violations` (detailed routing's plus the KLayout deck's), each corner's figures beside them; a missing
-or unreadable report ends the run with an error and none of the three. The RTL is not changed for the flow:
-its clock gate is read as the kit's `dlclkp_1` from a flow-only file (design failures, item 30); the clock
-tree is built of `clkbuf_1` (item 32).
-
-- `make flow` runs it into `build/flow/` (figures in `build/flow/figures.txt`); `make gates` runs it where its
-  inputs changed and writes its final netlist (every placed cell: clock tree, port buffers, taps and fillers;
-  ORFS places no decap cells on sky130hd) as the SPICE netlist of the pd and power benches
-  (`build/gates/laufold_seq.spice`, `hd_cells.spice`); `make logic` runs the sequencer's Icarus bench on the
-  RTL, the Yosys gate netlist (`flow/synth_gates.tcl`) and the flow's final netlist.
-  The CI's build step, `make -s netlists gates cosim stage1`, from a clean clone of d63f955 (2026-12-23):
-  96 s of wall time, 85 s of it the flow, with the same figures and a SPICE netlist equal to the one that the
-  pd and power figures above were simulated on.
-- `signoff sim signoff/laufold.toml flow` runs it afresh in the bench's own folder and judges the rows
-  flow_setup_slack, flow_hold_slack and flow_drc. Its run of 2026-12-23 (this commit's flow): setup slack
-  99.18 ns (slow corner), hold slack 0.134 ns (fast corner; 0.560 ns at slow), 0 violations (0 in detailed
-  routing, 0 of the KLayout deck); 74 s of wall time on one core while other simulations shared the machine.
-  The worst setup slack is that of PD and BIAS_OK to the registers' reset pins, bounded at 100 ns; CLK's
-  own paths have 996 ns or more (the outputs' bound of a quarter period). The worst hold is between two registers of one
-  clock leaf.
-- The routed block: 53.9 um x 53.9 um, 21 flip-flops, the clock gate, 21 clock buffers, 17 port buffers,
-  30 taps (`doc/plots/seq_layout.png`).
+@@RESULTS@@
 
 ## Set-up
 
@@ -322,10 +37,11 @@ and matplotlib (the datasheet's plots).
 - The main job, the 256-sample ramp on the transistor converter, printing the codes: `make sim CORNER=tt`
 - The tests (what CI runs): `bash .ci/run`
 
-Other targets: `make help`. `make corners` runs the ramp at the four corners, `make mc SEED=N` the ramp with
+Other targets: `make help`. Every converter target draws and extracts stage 1 first (`make stage1`). `make corners` runs the ramp at the four corners, `make mc SEED=N` the ramp with
 two mismatch draws of seed N at each (samples N*10000+1 and +2, with the corner's nominal run beside them:
 `signoff sim` takes no single sample); `make wake`, `make sine`, `make ota`, `make cmp`, `make bias`, `make
-noc`, `make pd`, `make power`, `make power_blocks`, `make poweron` run one bench at `CORNER`; `make stage1` draws stage 1 and
+noc`, `make hold`, `make hold_loose`, `make pd`, `make power`, `make power_blocks`, `make poweron` run one bench at
+`CORNER`; `make stage1` draws stage 1 and
 extracts it; `make flow` runs the sequencer's OpenROAD flow; `make sch-match SCH_REV=R` matches the leaf
 schematics against the same cells at git revision R (netgen; the leaf schematics record); `make model-check`
 runs the core's real-number model on `MODEL_PARAMS` (default `model/ideal.params`); `make test` runs pytest (the
@@ -333,7 +49,8 @@ model's harness among the tests) and the sequencer's Icarus bench, on the core's
 and its two gate netlists; `make signoff` runs every row; `make model` fits the model at each corner
 (`model/fit/CORNER.json`), `make model SEEDS=N` runs the model bench over N further mismatch seeds at tt;
 `make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off's folders and the run of
-`make power_blocks CORNER=tt` (the supply current of each block; no row reads it, so `signoff run` leaves it out).
+`make power_blocks CORNER=tt` (the supply current of each block; no row reads it, so `signoff run` leaves it out);
+without a sign-off it says which command makes one.
 
 ## Using the macro
 
@@ -358,6 +75,7 @@ sequencer, `model/` the core's real-number model, its harness, its runner and pa
 ngspice deck a bench (`benches/logic/` the sequencer's Icarus bench, `benches/inc/` the shared bench sources),
 `scripts/` measurement (`measure.py`) and helpers, `flow/` the sequencer's OpenROAD flow (configuration,
 constraints, run script, timing and report scripts) and its Yosys synthesis, `signoff/` the configuration, the
-locked limits and the pending list, `doc/` the datasheet (`doc/datasheet.md`, generated), the review table (`doc/design_review.rst`), the design failures, the
+locked limits and the pending list, `doc/` the verification record (`doc/verification.md`), the datasheet (`doc/datasheet.md`, generated), the review table (`doc/design_review.rst`), the design failures, the
 crossings record, the leaf schematics' record (`doc/schematics.md`) with a plot of each, and the layout plots,
-`tests/` pytest with its cases and `tests/faults/` the planted faults' patches.
+`tests/` pytest with its cases and `tests/faults/` the planted faults' patches. The history of the runs is the
+verification record, `doc/verification.md`.

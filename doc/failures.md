@@ -371,3 +371,18 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    22.50 us, a CLKG fall). Fix: each strobe is gated by the request of the phase that follows it (STB2 by r1n,
    low only while CLKG and EN are high), which also keeps it low while parked; the noc bench counts the strobe
    pulses (8 in four periods, none as a phase starts).
+42. **The model's stages deck reads residues at Gear and the default chgtol.** On the branch `helper-model`
+   (not merged; its runs of 2026-12-24 in the tree of 50a5935, one at a time), the fit deck at the same inputs
+   under Gear at the default floor against the trapezoidal rule with chgtol 1e-16: the same decisions, but
+   residues up to 100 uV apart and gains up to 3.4e-4 (ss_cold sample 1), and stage 1's unsettled tail read as 0
+   (6.4 ppm at tt); the trapezoidal rule at the default floor decided 1 for -0.38 V at stages 3 and 5 (ss_hot).
+   The tight floor costs that deck about 48 % more Newton iterations. Not fixed on main: the branch has the deck
+   on the tight floor, a shorter run, narrower first brackets for the comparator searches, a check that each
+   stage decides with its input's sign, and a 7-sample agreement check; its 44 runs would cost about 127
+   CPU-minutes against 107 today (allowance 25). To be merged and run through the sign-off with the strobed
+   comparators.
+43. **A stage-1 comparator decision that depends on the one before.** Found by the same branch's agreement runs
+   (tt, under three integration settings): right after an input of -0.45 V stage 1 decides 0 at +1/16 LSB above
+   its threshold, and right after -1/8 LSB it decides 1. The model has no memory, so the agreement check should
+   see this; its ladder's order hides it. Cause not traced yet (the replica hold or the comparator's reset are
+   the candidates, to be shown on the cmp bench). Open.
