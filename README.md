@@ -24,7 +24,63 @@ core's real-number SystemVerilog model is fitted at every corner and mismatch sa
 sequencer goes through the kit's stock OpenROAD flow, and its final netlist runs on transistors in the power
 benches.
 
-@@RESULTS@@
+## Results
+
+**Status: every row of the specification met at every corner but the model's DNL (pending, below); not yet
+shown SIGNOFF OPEN by a clean-clone CI of the last commit.** Each row with its limit and the figure at each
+corner (the worst over the samples where a row has them), from the clean-clone CI of f51770e (`bash .ci/run`,
+empty HOME, this machine, 8 cores shared with two other designers' runs, 2026-12-24; the specification's check
+5150 s), whose verdict was SIGNOFF FAIL on two items that the last commits answer: the DNL row (now pending) and
+the pending row of the hold bench's loose read margin, whose rows then ran their mismatch samples at tt alone
+(design failures, item 44; the rows now name the four corners, and their figures below are from development runs at
+each corner, the verification record). Stage 1's own sign-off in that CI: SIGNOFF PASS. Converter rows simulate
+stage 1's extracted netlist (capacitance only) with every other block on its schematic; model rows come from the
+model fitted to block simulations with the same extracted stage 1. Rows not met are on `signoff/pending`, each
+with its reason.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| ramp missing codes (and at tt alone) | 0 | 0 | 0 | 0 | 0 | met (CI; ramp DNL 0.22 LSB at every corner) |
+| ramp non-monotonic steps (and at tt alone) | 0 | 0 | 0 | 0 | 0 | met (as above; ss_cold fell 3 times on the earlier circuit) |
+| near-Nyquist sine SNDR, transistors | >= 34 dB | 36.79 | 37.52 | 37.68 | 36.68 | met (CI) |
+| DNL (model), worst of 10 mismatch samples | <= 0.5 LSB | 0.594 | 0.594 | 0.602 | 0.626 | unmet in sample 5 at every corner, pending (CI; the others at most 0.47) |
+| SNDR (model), worst of 10 mismatch samples | >= 34 dB (36 stretch) | 36.60 | 36.64 | 36.63 | 36.57 | met, stretch met (CI) |
+| model's stage-1 residue gain against the transistors | <= 0.5 % | 0.072 | 0.057 | 0.075 | 0.088 | met (CI) |
+| model's thresholds against the transistors | <= 0.25 LSB | 0.125 | 0.0625 | 0.0625 | 0.0625 | met (CI; the check's resolution is 1/16 LSB) |
+| OTA DC gain, lowest of the loads | >= 55 dB | 67.5 | 66.2 | 65.8 | 68.0 | met (CI) |
+| OTA phase margin, lowest of the loads | >= 60 deg | 86.1 | 85.0 | 86.1 | 86.1 | met (CI) |
+| OTA common-mode phase margin | >= 60 deg | 88.0 | 88.3 | 88.4 | 87.9 | met (CI) |
+| stage 1's loop on its extracted netlist (`signoff/stage1.toml`) | >= 60 deg | 87.4 | 90.8 | 89.3 | 86.9 | met (CI, stage 1's sign-off SIGNOFF PASS) |
+| bias start-up to 0.5 % | <= 3 us | 2.06 | 2.26 | 2.22 | 1.87 | met (CI) |
+| comparator offset sigma, stage 1 (30 samples) | <= 4 mV | 1.36 | 1.29 | 1.28 | 1.94 | met (CI) |
+| comparator offset sigma, later (30 samples) | <= 6 mV | 1.98 | 2.03 | 2.03 | 1.95 | met (CI) |
+| wake-up to 1 LSB, worst of the six cases | <= 24 us | 22 | 22 | 22 | 22 | met (CI; 19 to 22 us over the cases) |
+| powered-down current, the flow's final netlist | <= 1000 nA at ff_hot (200 nA stretch at tt) | 50.9 (stretch) | | | 344 | met, stretch met (CI; 253 nA at ff_hot on the earlier circuit, not yet explained) |
+| active power, tt, the flow's final netlist | <= 70 uW | 37.2 | | | | met (CI) |
+| sequencer bench failures; flow setup and hold slack, DRC | 0; >= 0 ns; 0 | 0; 99.18, 0.134; 0 | | | | met (CI) |
+| held bits: changes outside the strobe / wrong / least read margin, 30 samples, Gear (project's rows) | 0 / 0 / >= 1 us | 0 / 0 / 1.996 | 0 / 0 / 1.994 | 0 / 0 / 1.994 | 0 / 0 / 1.997 | met (development runs, draws 10001 to 10030 and the sign-off's own samples 1 to 30 at each corner: 0, 0, 1.994 us at the least) |
+| the same under the trapezoidal rule (hold_loose) | 0 / 0 / >= 1 us | 0 / 0 / 1.996 | 0 / 0 / 1.994 | 0 / 0 / 1.994 | 0 / 1 / -2.003 | wrong bit and read margin unmet at ff_hot (1 and 5 of 30 samples), pending (development runs of the sign-off's samples 1 to 30) |
+
+Planted faults (`tests/faults/`, patches that signoff applies to a copy; each must turn its check from pass to
+fail): `seq_stage3_early` (row logic_failures), `stage_cmp_inputs_crossed` (row model_thresholds, patch renewed
+for the comparator's strobe port), `bias_rs_decimal` (row active_power) and `stage1_vref_labels` (LVS of the
+drawn stage 1, caught in that CI's stage-1 sign-off, SIGNOFF PASS). In the CI of f51770e every one was caught (its faults' check PASS, 579 s; stage 1's PASS).
+
+Simulation cost (design review RV9): not within the plan's 220 CPU-minutes. The CI of f51770e (8 cores, two other
+designers' runs beside it) took 5731 s for the specification's sign-off and summed 566 CPU-minutes over its
+monitored runs (`scripts/bench_times.py --cpu` in its log): ramp 240 (about 60 a corner), sine 88, model 109, wake
+47, cmp 40, power 17, power_blocks 10, hold and hold_loose 11 (their samples at tt alone in that run; about four
+times that at four corners), pd 4, the rest under 1. The logic and flow commands run from the project's folder,
+outside every run folder, so the monitor does not count them (their wall time: 89 s and 103 s). The ramp now takes
+about 1.2 times its earlier CPU (the strobes add edges).
+
+Still open, each on `signoff/pending`: the DNL row (one mismatch sample in ten over 0.5 LSB at the middle codes,
+design review DR4; the next part of the plan stores the offsets of stages 1 and 2), the hold bench's read margin
+under the trapezoidal rule (5 of 30 samples at ff_hot), the mismatch ramps on the new comparators (not run yet),
+level-crossing sampling, and three finds of this session's helpers. The history of the runs, the mismatch ramps
+and model runs of earlier circuits and the attempts at the simulation time are in the verification record; each
+design failure, with its cause and fix, in the design failures list (`doc/failures.md`); the design-review
+findings in the review table (`doc/design_review.rst`).
 
 ## Set-up
 
@@ -54,7 +110,9 @@ without a sign-off it says which command makes one.
 
 ## Using the macro
 
-The datasheet (`doc/datasheet.md`) gives the pins, the timing and every figure. In short:
+The datasheet (`doc/datasheet.md`) gives the pins, the timing and every figure; the committed copy was made from
+the sign-off of c0eecf5, before the strobed later comparators, and is remade by `make datasheet` from the next
+finished sign-off (CI writes its own under `build/datasheet/`). In short:
 - Supply 1.62 to 1.98 V on VDD (analog and logic share it), VSS ground.
 - Drive INP and INN differentially around VCM, +-0.25 V each side for full scale (x = V(INP) - V(INN)
   from -0.5 to +0.5 V; the benches drive them through 1 kohm a side). VREFP = 1.15 V, VREFN = 0.65 V and

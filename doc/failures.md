@@ -386,3 +386,9 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    its threshold, and right after -1/8 LSB it decides 1. The model has no memory, so the agreement check should
    see this; its ladder's order hides it. Cause not traced yet (the replica hold or the comparator's reset are
    the candidates, to be shown on the cmp bench). Open.
+44. **The hold rows judged their samples at tt alone.** A row with `samples` and no `corners` runs its mismatch
+   samples at the typical corner only (signoff's rule for sampled rows). So the clean-clone CI of f51770e ran the
+   hold bench's 30 samples at tt alone, and the pending row `hold_loose_read_margin`, written from development
+   runs at ff_hot (`--seed 1`, draws 10001 to 10030), had nothing under it: SIGNOFF FAIL on that item. Fix: the
+   six hold rows name the four corners; the pending row's reason gives the sign-off's own samples (1 to 30, the
+   default seed), run at each corner before it was written.

@@ -23,7 +23,11 @@ SR latch, whose nodes carry 42 fF each (design failures, items 40 and 41). Devel
   | hold (Gear, trtol 1, as the converter decks): changes / wrong / least read margin | 0 / 0 / 1.996 us | 0 / 0 / 1.994 us | 0 / 0 / 1.994 us | 0 / 0 / 1.997 us |
   | hold_loose (trapezoidal rule, trtol 1) | 0 / 0 / 1.996 us | 0 / 0 / 1.994 us | 0 / 0 / 1.994 us | 0 / 0 / -2.003 us in 2 samples (10012, 10019), 1.997 us in the others |
 
-  No held bit moved while its strobe was low in the 240 sample runs. Under the trapezoidal rule, in two samples at
+  The sign-off's own samples (1 to 30, the default seed; `signoff sim ... hold_loose --samples 30 -j 5`, the tree
+  of 6e20061 with the rows at four corners): hold_loose met at tt, ss_cold and ss_hot; at ff_hot 5 samples read a
+  decision that did not move Q (6, 18, 20, 26, 29; read margin -2.0 us), one of them (26) also a wrong bit; no
+  held bit moved outside a strobe. The hold bench (Gear) on the same samples met at every corner: 0 changes, 0
+  wrong, read margin at least 1.994 us (`signoff sim ... hold --samples 30 -j 6`, same tree). No held bit moved while its strobe was low in the 240 sample runs above. Under the trapezoidal rule, in two samples at
   ff_hot, a StrongARM took the other state within its strobe, 9 ns after a right first decision (sample 10012,
   in one 0.58 ns step; 10019 not analysed): pending as `hold_loose_read_margin`.
 - **The converter on the strobed comparators** (`signoff sim signoff/laufold.toml ramp --corner C` and `sine`,
