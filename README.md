@@ -29,7 +29,7 @@ benches.
 **Status: every row of the specification met at every corner but the model's DNL (pending, below); not yet
 shown SIGNOFF OPEN by a clean-clone CI of the last commit.** Each row with its limit and the figure at each
 corner (the worst over the samples where a row has them), from the clean-clone CI of f51770e (`bash .ci/run`,
-empty HOME, this machine, 8 cores shared with two other designers' runs, 2026-12-24; the specification's check
+empty HOME, this machine, 8 cores shared with two helper sessions' runs, 2026-12-24; the specification's check
 5150 s), whose verdict was SIGNOFF FAIL on two items that the last commits answer: the DNL row (now pending) and
 the pending row of the hold bench's loose read margin, whose rows then ran their mismatch samples at tt alone
 (design failures, item 44; the rows now name the four corners, and their figures below are from development runs at
@@ -66,8 +66,8 @@ fail): `seq_stage3_early` (row logic_failures), `stage_cmp_inputs_crossed` (row 
 for the comparator's strobe port), `bias_rs_decimal` (row active_power) and `stage1_vref_labels` (LVS of the
 drawn stage 1, caught in that CI's stage-1 sign-off, SIGNOFF PASS). In the CI of f51770e every one was caught (its faults' check PASS, 579 s; stage 1's PASS).
 
-Simulation cost (design review RV9): not within the plan's 220 CPU-minutes. The CI of f51770e (8 cores, two other
-designers' runs beside it) took 5731 s for the specification's sign-off and summed 566 CPU-minutes over its
+Simulation cost (design review RV9): not within the plan's 220 CPU-minutes. The CI of f51770e (8 cores, two helper
+sessions' runs beside it) took 5731 s for the specification's sign-off and summed 566 CPU-minutes over its
 monitored runs (`scripts/bench_times.py --cpu` in its log): ramp 240 (about 60 a corner), sine 88, model 109, wake
 47, cmp 40, power 17, power_blocks 10, hold and hold_loose 11 (their samples at tt alone in that run; about four
 times that at four corners), pd 4, the rest under 1. The logic and flow commands run from the project's folder,
