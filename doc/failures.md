@@ -392,3 +392,18 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    runs at ff_hot (`--seed 1`, draws 10001 to 10030), had nothing under it: SIGNOFF FAIL on that item. Fix: the
    six hold rows name the four corners; the pending row's reason gives the sign-off's own samples (1 to 30, the
    default seed), run at each corner before it was written.
+45. **The cmp bench's later comparator and its integration, against the strobed design.** Found on the branch
+   `helper-cmp` (not merged; its runs of 2026-12-24 in the tree of 50a5935, under /tmp/hcmp, 30 samples at four
+   corners). The deck still gives the later comparator a 1 us LAT at ngspice's default chgtol.
+   - At ff_hot that floor puts stage-1 offsets up to 2 search steps (0.125 mV), the later offsets up to 4
+     (0.25 mV) and slew_err one step off the same deck at 5 ns steps with chgtol 1e-16.
+   - An 11 ns strobe moves the later offsets by up to 0.875 mV a sample. The sigmas stay met; the slowest later
+     decision is 1.99 ns (ss_cold) against the 11 ns strobe.
+   - `ileak_na` is not leakage: with the clocks running in its PD run it is mostly the latch recharging after
+     each LAT pulse (static leakage 0.36 nA at tt sample 1, against about 40 nA printed).
+   - On the way: a control vector named `lt` was read as the operator, so two counters stopped counting (fix:
+     renamed). A DC operating point of the PD run read 20.5 uA, since the NOR SR latch settles at its balance
+     point (fix: kept the transient). trtol 7 with chgtol 1e-16 moved stage 1's threshold by 1.8 mV (fix:
+     trtol 1).
+   The branch's deck: strobe, chgtol 1e-16, no `reset` between runs, narrower first brackets, 1373 CPU-seconds
+   for 120 runs against 2619 s today (allowance 900 s). Not merged: it has not run through the sign-off.
