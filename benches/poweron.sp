@@ -17,7 +17,7 @@ VINP INPS 0 1.0
 VINN INNS 0 0.8
 XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufold_core
 
-* integration: the trapezoidal rule with a charge floor below the latches' swing (inc/integration.inc)
+* integration: Gear at ngspice's default chgtol, trtol 1 as the XSPICE devices set it (inc/integration.inc)
 .include inc/integration.inc
 .control
 set num_threads=1

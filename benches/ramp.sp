@@ -18,7 +18,7 @@ VINN INNS 0 PWL(0 1.16 29.5u 1.16 1053.5u 0.64)
 
 XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufold_core
 
-* integration: the trapezoidal rule with a charge floor below the latches' swing (inc/integration.inc)
+* integration: Gear at ngspice's default chgtol, trtol 1 as the XSPICE devices set it (inc/integration.inc)
 .include inc/integration.inc
 .control
 set num_threads=1

@@ -50,7 +50,7 @@ XDUT INP INN VREFP VREFN VCM CLKG EN PD Q1 Q2 Q3 Q4 Q5 Q6 BIAS_OK VDD VSS laufol
 .ic v(xdut.xs4.outap)={vfloat*vdd} v(xdut.xs4.outan)={vfloat*vdd} v(xdut.xs5.outap)={vfloat*vdd}
 .ic v(xdut.xs5.outan)={vfloat*vdd}
 
-* integration: the trapezoidal rule with a charge floor below the latches' swing (inc/integration.inc)
+* integration: Gear at ngspice's default chgtol, trtol 1 as the XSPICE devices set it (inc/integration.inc)
 .include inc/integration.inc
 .control
 set num_threads=1

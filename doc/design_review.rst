@@ -201,7 +201,13 @@ figures of the whole table come from the runs listed in the README's results.
      - serious
      - allowances a bench, adding up to 220 CPU-minutes; CPU time of every run in the CI log
        (`scripts/cpu_monitor.py`, `scripts/bench_times.py --cpu`); cheaper benches by design. A tighter
-       integration floor (chgtol 1e-16) was measured and refused for its cost (Laufold design failures, item 40)
+       integration floor (chgtol 1e-16) was measured and refused for its cost (Laufold design failures, item 40);
+       `xtrtol=7` on the strobed circuit, about three times faster, was refused again: the sine's codes went
+       wrong at every corner (1.7 to 20.4 dB; Laufold verification record, xtrtol=7 on the current circuit).
+       Short sine records at trtol 7 (2026-12-25): stage 1's comparator decides wrong within a few LSB of its
+       threshold, also with capacitors on every StrongARM output; with capacitors on its X1 and X2 as well, the
+       whole sine kept its codes at tt alone (Laufold verification record, trtol 7 and held decisions on the
+       strobed circuit)
      - the CI log: each run's wall and CPU time, each bench's sum and the whole sum
      - open: the sums of the CI of this issue's last commit are in the README (simulation cost); the allowances
        are not met yet
@@ -218,7 +224,8 @@ figures of the whole table come from the runs listed in the README's results.
      - noc bench (strobe timing, pulses); hold bench and hold_loose (rows hold_* of the project's configuration,
        30 samples at four corners); the converter rows; the mismatch ramps that fell
      - built; figures in the README: the hold rows, the ramp rows at four corners; the nine mismatch draws that
-       fell are not rerun yet (pending mc)
+       fell are not rerun yet (pending mc); hold_loose misses at ff_hot (pending): a 42 fF MIM on each StrongARM
+       output, on branch rv9-x7, met hold and hold_loose at every corner (2026-12-25), not merged yet
    * - RV16
      - stages 2 to 5 with 9 fF on each top plate and 20 fF on each OTA output
      - settling and margins read optimistic

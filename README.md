@@ -26,14 +26,14 @@ benches.
 
 ## Results
 
-**Status: every row of the specification met at every corner but the model's DNL (pending, below); not yet
-shown SIGNOFF OPEN by a clean-clone CI of the last commit.** Each row with its limit and the figure at each
-corner (the worst over the samples where a row has them), from the clean-clone CI of f51770e (`bash .ci/run`,
-empty HOME, this machine, 8 cores shared with two helper sessions' runs, 2026-12-24; the specification's check
-5150 s), whose verdict was SIGNOFF FAIL on two items that the last commits answer: the DNL row (now pending) and
-the pending row of the hold bench's loose read margin, whose rows then ran their mismatch samples at tt alone
-(design failures, item 44; the rows now name the four corners, and their figures below are from development runs at
-each corner, the verification record). Stage 1's own sign-off in that CI: SIGNOFF PASS. Converter rows simulate
+**Status: every row of the specification met at every corner but the model's DNL (pending, below).** Each row
+with its limit and the figure at each corner (the worst over the samples where a row has them), from the
+clean-clone CI of a6c95c1 (`bash .ci/run`, empty HOME, 8 cores, nothing else running, 2026-12-24 to 25): the
+specification's sign-off SIGNOFF OPEN in 9862 s, every failure on the pending list; stage 1's own sign-off
+SIGNOFF PASS. That CI took 168 minutes on that machine, over CI's 120 (simulation cost, below); the landing CI of
+365547a, the same circuit, passed in 4509 s on the CI's own machine. The clean-clone CI of 90c2e69 (2026-12-25,
+the same circuit, development runs beside it) gave every figure of the datasheet again, and the datasheet is made
+from it. Converter rows simulate
 stage 1's extracted netlist (capacitance only) with every other block on its schematic; model rows come from the
 model fitted to block simulations with the same extracted stage 1. Rows not met are on `signoff/pending`, each
 with its reason.
@@ -55,30 +55,42 @@ with its reason.
 | comparator offset sigma, stage 1 (30 samples) | <= 4 mV | 1.36 | 1.29 | 1.28 | 1.94 | met (CI) |
 | comparator offset sigma, later (30 samples) | <= 6 mV | 1.98 | 2.03 | 2.03 | 1.95 | met (CI) |
 | wake-up to 1 LSB, worst of the six cases | <= 24 us | 22 | 22 | 22 | 22 | met (CI; 19 to 22 us over the cases) |
-| powered-down current, the flow's final netlist | <= 1000 nA at ff_hot (200 nA stretch at tt) | 50.9 (stretch) | | | 344 | met, stretch met (CI; 253 nA at ff_hot on the earlier circuit, not yet explained) |
+| powered-down current, the flow's final netlist | <= 1000 nA at ff_hot (200 nA stretch at tt) | 50.9 (stretch) | | | 344 | met, stretch met (CI) |
 | active power, tt, the flow's final netlist | <= 70 uW | 37.2 | | | | met (CI) |
 | sequencer bench failures; flow setup and hold slack, DRC | 0; >= 0 ns; 0 | 0; 99.18, 0.134; 0 | | | | met (CI) |
-| held bits: changes outside the strobe / wrong / least read margin, 30 samples, Gear (project's rows) | 0 / 0 / >= 1 us | 0 / 0 / 1.996 | 0 / 0 / 1.994 | 0 / 0 / 1.994 | 0 / 0 / 1.997 | met (development runs, draws 10001 to 10030 and the sign-off's own samples 1 to 30 at each corner: 0, 0, 1.994 us at the least) |
-| the same under the trapezoidal rule (hold_loose) | 0 / 0 / >= 1 us | 0 / 0 / 1.996 | 0 / 0 / 1.994 | 0 / 0 / 1.994 | 0 / 1 / -2.003 | wrong bit and read margin unmet at ff_hot (1 and 5 of 30 samples), pending (development runs of the sign-off's samples 1 to 30) |
+| held bits: changes outside the strobe / wrong / least read margin, 30 samples, Gear (project's rows) | 0 / 0 / >= 1 us | 0 / 0 / 1.996 | 0 / 0 / 1.994 | 0 / 0 / 1.994 | 0 / 0 / 1.997 | met (CI) |
+| the same under the trapezoidal rule (hold_loose) | 0 / 0 / >= 1 us | 0 / 0 / 1.996 | 0 / 0 / 1.994 | 0 / 0 / 1.994 | 0 / 1 / -2.003 | wrong bit and read margin unmet at ff_hot (1 and 5 of 30 samples), pending (CI) |
 
 Planted faults (`tests/faults/`, patches that signoff applies to a copy; each must turn its check from pass to
 fail): `seq_stage3_early` (row logic_failures), `stage_cmp_inputs_crossed` (row model_thresholds, patch renewed
 for the comparator's strobe port), `bias_rs_decimal` (row active_power) and `stage1_vref_labels` (LVS of the
-drawn stage 1, caught in that CI's stage-1 sign-off, SIGNOFF PASS). In the CI of f51770e every one was caught (its faults' check PASS, 579 s; stage 1's PASS).
+drawn stage 1, caught in that CI's stage-1 sign-off, SIGNOFF PASS). In the CI of a6c95c1 every one was caught
+(its faults' check PASS, 1210 s; stage 1's PASS).
 
-Simulation cost (design review RV9): not within the plan's 220 CPU-minutes. The CI of f51770e (8 cores, two helper
-sessions' runs beside it) took 5731 s for the specification's sign-off and summed 566 CPU-minutes over its
-monitored runs (`scripts/bench_times.py --cpu` in its log): ramp 240 (about 60 a corner), sine 88, model 109, wake
-47, cmp 40, power 17, power_blocks 10, hold and hold_loose 11 (their samples at tt alone in that run; about four
-times that at four corners), pd 4, the rest under 1. The logic and flow commands run from the project's folder,
-outside every run folder, so the monitor does not count them (their wall time: 89 s and 103 s). The ramp now takes
-about 1.2 times its earlier CPU (the strobes add edges).
+Simulation cost (design review RV9): not within the plan's 220 CPU-minutes, and the CPU time of a run changes about
+twofold between the machines met. The CI of a6c95c1 (above; a machine on which each run took about twice its time
+in the CI of f51770e) took 168 minutes in all (from the times it began and ended), the specification's sign-off
+9862 s, and summed 1188 CPU-minutes over its monitored runs (`scripts/bench_times.py --cpu` in its log): ramp 465
+(111 to 124 a corner), model 232, sine 142 (33 to 38 a corner), wake 108, cmp 81, hold 58.5, hold_loose 41, power
+35 (with its planted fault's rerun), power_blocks 16.5, pd 7, the rest under 2. The CI of f51770e (8 cores, two
+helper sessions' runs beside it) took 5731 s for the sign-off and summed 566: ramp 240, sine 88, model 109, wake
+47, cmp 40, power 17, power_blocks 10, hold and hold_loose 11 (then at tt alone), pd 4. The logic and flow commands
+run from the project's folder, outside every run folder, so the monitor does not count them. On the slower machine
+the ramps outran the bench's 110-minute time-out and two sines their 50-minute one (the CI of 365547a there,
+2026-12-24, ended SIGNOFF FAIL on those alone), so the time-outs now stop hung runs only (ramp 240 min, sine 120).
+`.option xtrtol=7`, tried again on the strobed circuit (2026-12-24), ran the sine about three times faster and gave
+wrong codes at every corner (SNDR 1.7 to 20.4 dB), so it stays out (verification record). Short sine records at
+trtol 7 (2026-12-25) traced wrong codes to wrong comparator decisions, stage 1's also with capacitors added on
+every StrongARM output; with capacitors on stage 1's latch nodes X1 and X2 as well, the whole sine at trtol 7 kept
+its codes at tt and lost them at the other three corners (verification record).
 
 Still open, each on `signoff/pending`: the DNL row (one mismatch sample in ten over 0.5 LSB at the middle codes,
 design review DR4; the next part of the plan stores the offsets of stages 1 and 2), the hold bench's read margin
-under the trapezoidal rule (5 of 30 samples at ff_hot), the mismatch ramps on the new comparators (not run yet),
-level-crossing sampling, and three finds of this session's helpers. The history of the runs, the mismatch ramps
-and model runs of earlier circuits and the attempts at the simulation time are in the verification record; each
+under the trapezoidal rule (5 of 30 samples at ff_hot; a candidate fix, a 42 fF MIM on each StrongARM output of
+the later comparators, met the hold rows at every corner in development runs on branch rv9-x7 and is not merged),
+the mismatch ramps on the new comparators (not run yet), level-crossing sampling, and three finds of the helpers
+of 2026-12-24. The history of the runs, the mismatch ramps and model runs of earlier circuits and the attempts at
+the simulation time are in the verification record; each
 design failure, with its cause and fix, in the design failures list (`doc/failures.md`); the design-review
 findings in the review table (`doc/design_review.rst`).
 
@@ -110,9 +122,8 @@ without a sign-off it says which command makes one.
 
 ## Using the macro
 
-The datasheet (`doc/datasheet.md`) gives the pins, the timing and every figure; the committed copy was made from
-the sign-off of c0eecf5, before the strobed later comparators, and is remade by `make datasheet` from the next
-finished sign-off (CI writes its own under `build/datasheet/`). In short:
+The datasheet (`doc/datasheet.md`) gives the pins, the timing and every figure (CI writes its own copy under
+`build/datasheet/`). In short:
 - Supply 1.62 to 1.98 V on VDD (analog and logic share it), VSS ground.
 - Drive INP and INN differentially around VCM, +-0.25 V each side for full scale (x = V(INP) - V(INN)
   from -0.5 to +0.5 V; the benches drive them through 1 kohm a side). VREFP = 1.15 V, VREFN = 0.65 V and

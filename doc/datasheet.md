@@ -2,7 +2,7 @@
 
 # Laufold: 6-bit, 250 kS/s switched-capacitor folding ADC on SKY130
 
-Every figure here comes from **the development sign-off of c0eecf5 (signoff run of both configurations on this machine, 2026-12-23; the block currents from signoff sim of power_blocks at tt, the same commit and day)**, written by `make datasheet` at commit 264986a on 2026-12-23. Each is labelled *model* (the real-number SystemVerilog model fitted to block simulations of that corner and sample, stage 1 extracted), *schematic* (transistors, the leaf cells' schematics) or *extracted* (transistors with stage 1 from its layout's extracted netlist, the other blocks from their schematics); the sequencer's rows are labelled *RTL and gates* (its Icarus bench on the RTL and both gate netlists) or *routed* (the OpenROAD flow's routed block).
+Every figure here comes from **the clean-clone CI of 90c2e69 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the specification's sign-off 12567 s, with development runs beside it)**, written by `make datasheet` at commit 3921ccd on 2026-12-25. Each is labelled *model* (the real-number SystemVerilog model fitted to block simulations of that corner and sample, stage 1 extracted), *schematic* (transistors, the leaf cells' schematics) or *extracted* (transistors with stage 1 from its layout's extracted netlist, the other blocks from their schematics); the sequencer's rows are labelled *RTL and gates* (its Icarus bench on the RTL and both gate netlists) or *routed* (the OpenROAD flow's routed block).
 
 ## Features
 
@@ -43,36 +43,36 @@ Every figure here comes from **the development sign-off of c0eecf5 (signoff run 
 
 ## Electrical characteristics
 
-Each row of the specification's table, its limit, and the worst figure at each corner (of its mismatch samples or cases where it has several), from the development sign-off of c0eecf5 (signoff run of both configurations on this machine, 2026-12-23; the block currents from signoff sim of power_blocks at tt, the same commit and day). 'not run' marks a corner that the row names and the sign-off has no figure for; '-' a corner that the row does not name.
+Each row of the specification's table, its limit, and the worst figure at each corner (of its mismatch samples or cases where it has several), from the clean-clone CI of 90c2e69 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the specification's sign-off 12567 s, with development runs beside it). 'not run' marks a corner that the row names and the sign-off has no figure for; '-' a corner that the row does not name.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | From |
 |---|---|---|---|---|---|---|---|
 | `ramp_missing_codes`: codes of 64 never seen on the 256-sample full-scale ramp; transistors, stage 1 extracted, no trim | at most 0 | 0 | 0 | 0 | 0 |  | extracted |
-| `ramp_nonmonotonic`: steps where the code falls on the rising ramp; transistors, stage 1 extracted, no trim | at most 0 | 0 | 3 (unmet) | 0 | 0 |  | extracted |
+| `ramp_nonmonotonic`: steps where the code falls on the rising ramp; transistors, stage 1 extracted, no trim | at most 0 | 0 | 0 | 0 | 0 |  | extracted |
 | `ramp_missing_codes_tt`: as ramp_missing_codes, at the typical corner | at most 0 | 0 | - | - | - |  | extracted |
 | `ramp_nonmonotonic_tt`: as ramp_nonmonotonic, at the typical corner | at most 0 | 0 | - | - | - |  | extracted |
-| `sine_sndr`: SNDR of a near-Nyquist sine on the transistor converter, sequencer co-simulated; the transistors' side of the model's main figure | at least 34 | 36.79 | 37.53 | 37.68 | 36.68 | dB | extracted |
-| `dnl`: largest \|DNL\| from the model's long ramp, each sample a fixed-seed mismatch draw of the blocks | at most 0.5 | 0.4387 (worst of 10) | 0.4793 (worst of 10) | 0.4631 (worst of 10) | 0.3896 (worst of 10) | LSB | model |
-| `sndr`: SNDR from the model for a near-Nyquist sine, each sample a fixed-seed mismatch draw of the blocks | at least 34 | 36.7 (worst of 10) | 36.74 (worst of 10) | 36.72 (worst of 10) | 36.67 (worst of 10) | dB | model |
+| `sine_sndr`: SNDR of a near-Nyquist sine on the transistor converter, sequencer co-simulated; the transistors' side of the model's main figure | at least 34 | 36.79 | 37.52 | 37.68 | 36.68 | dB | extracted |
+| `dnl`: largest \|DNL\| from the model's long ramp, each sample a fixed-seed mismatch draw of the blocks | at most 0.5 | 0.5937 (unmet) (worst of 10) | 0.5939 (unmet) (worst of 10) | 0.6021 (unmet) (worst of 10) | 0.6262 (unmet) (worst of 10) | LSB | model |
+| `sndr`: SNDR from the model for a near-Nyquist sine, each sample a fixed-seed mismatch draw of the blocks | at least 34 | 36.6 (worst of 10) | 36.64 (worst of 10) | 36.63 (worst of 10) | 36.57 (worst of 10) | dB | model |
 | `ota_dc_gain`: OTA DC gain in the amplify phase, transistors | at least 55 | 67.48 | 66.23 | 65.79 | 68.02 | dB | schematic |
-| `ota_phase_margin`: loop phase margin in the amplify phase, transistors | at least 60 | 85.08 | 83.87 | 85.14 | 85.08 | deg | schematic |
-| `ota_cm_phase_margin`: common-mode loop phase margin in the amplify phase, transistors | at least 60 | 87.61 | 87.95 | 88.05 | 87.53 | deg | schematic |
+| `ota_phase_margin`: loop phase margin in the amplify phase, transistors | at least 60 | 86.13 | 85 | 86.12 | 86.09 | deg | schematic |
+| `ota_cm_phase_margin`: common-mode loop phase margin in the amplify phase, transistors | at least 60 | 88.01 | 88.28 | 88.37 | 87.91 | deg | schematic |
 | `bias_startup`: bias start-up: PD release to every output current within 0.5 % of its final value, transistors | at most 3 | 2.056 | 2.263 | 2.22 | 1.873 | us | schematic |
-| `cmp_offset_stage1`: stage-1 comparator input offset sigma, before trim, fixed-seed mismatch | at most 4 | 1.356 | 1.284 | 1.281 | 1.893 | mV | schematic |
-| `cmp_offset_later`: later-stage comparator input offset sigma, before trim, fixed-seed mismatch | at most 6 | 1.981 | 2.026 | 2.027 | 1.939 | mV | schematic |
+| `cmp_offset_stage1`: stage-1 comparator input offset sigma, before trim, fixed-seed mismatch | at most 4 | 1.359 | 1.292 | 1.28 | 1.938 | mV | schematic |
+| `cmp_offset_later`: later-stage comparator input offset sigma, before trim, fixed-seed mismatch | at most 6 | 1.981 | 2.026 | 2.028 | 1.95 | mV | schematic |
 | `wake_time`: power-down release to the first code within 1 LSB, bias start-up included, transistors | at most 24 | 22 (worst of 6) | 22 (worst of 6) | 22 (worst of 6) | 22 (worst of 6) | us | extracted |
-| `pd_current`: supply current powered down, transistors | at most 1000 | - | - | - | 252.607 | nA | extracted |
-| `active_power`: supply power while converting, transistors | at most 70 | 37.21 | - | - | - | uW | extracted |
-| `model_gain`: stage-1 residue gain of the model against the transistors | at most 0.5 | 0.0719 | 0.0575 | 0.0742 | 0.0873 | % | model |
-| `model_thresholds`: comparator thresholds of the model against the transistors | at most 0.25 | 0.0625 | 0.0625 | 0.0625 | 0.0625 | LSB | model |
+| `pd_current`: supply current powered down, transistors | at most 1000 | - | - | - | 344.325 | nA | extracted |
+| `active_power`: supply power while converting, transistors | at most 70 | 37.24 | - | - | - | uW | extracted |
+| `model_gain`: stage-1 residue gain of the model against the transistors | at most 0.5 | 0.0718 | 0.0566 | 0.0746 | 0.0876 | % | model |
+| `model_thresholds`: comparator thresholds of the model against the transistors | at most 0.25 | 0.125 | 0.0625 | 0.0625 | 0.0625 | LSB | model |
 | `logic_failures`: failed checks of the sequencer's Icarus bench | at most 0 | 0 | - | - | - |  | RTL and gates |
 | `flow_setup_slack`: worst setup slack of the sequencer after routing | at least 0 | 99.18 | - | - | - | ns | routed |
 | `flow_hold_slack`: worst hold slack of the sequencer after routing | at least 0 | 0.1335 | - | - | - | ns | routed |
 | `flow_drc`: DRC violations of the routed sequencer | at most 0 | 0 | - | - | - |  | routed |
-| `sndr_stretch`: stretch goal on the figure of `sndr` | at least 36 (stretch) | 36.7 (worst of 10) | 36.74 (worst of 10) | 36.72 (worst of 10) | 36.67 (worst of 10) | dB | model |
-| `pd_current_typical_stretch`: stretch goal on the figure of `pd_current` | at most 200 (stretch) | 50.38 | - | - | - | nA | extracted |
+| `sndr_stretch`: stretch goal on the figure of `sndr` | at least 36 (stretch) | 36.6 (worst of 10) | 36.64 (worst of 10) | 36.63 (worst of 10) | 36.57 (worst of 10) | dB | model |
+| `pd_current_typical_stretch`: stretch goal on the figure of `pd_current` | at most 200 (stretch) | 50.92 | - | - | - | nA | extracted |
 
-Stage 1 drawn (`signoff run signoff/stage1.toml`, the development sign-off of c0eecf5 (signoff run of both configurations on this machine, 2026-12-23; the block currents from signoff sim of power_blocks at tt, the same commit and day)):
+Stage 1 drawn (`signoff run signoff/stage1.toml`, the clean-clone CI of 90c2e69 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the specification's sign-off 12567 s, with development runs beside it)):
 
 | Row | Where | Figure | From |
 |---|---|---|---|
@@ -97,19 +97,19 @@ The near-Nyquist sine: the model's coherent 1024-sample record (511 periods, 0.4
 
 ## Supply current by block
 
-Mean VDD current of each block while converting, at tt (bench `power_blocks`: the power bench's run with an ammeter on each block's VDD pin; run build/runs/power_blocks_tt). Sum of the blocks 20.68 uA, the VDD source 20.68 uA (37.22 uW).
+Mean VDD current of each block while converting, at tt (bench `power_blocks`: the power bench's run with an ammeter on each block's VDD pin; run build/runs/power_blocks_tt). Sum of the blocks 20.69 uA, the VDD source 20.69 uA (37.24 uW).
 
 | Block | uA |
 |---|---|
 | bias | 4.784 |
-| clocks | 0.595 |
+| clocks | 0.614 |
 | stage 1 | 3.643 |
-| stage 2 | 2.650 |
+| stage 2 | 2.643 |
 | stage 3 | 2.650 |
-| stage 4 | 2.657 |
-| stage 5 | 2.650 |
-| CMP6 | 0.880 |
-| sequencer | 0.167 |
+| stage 4 | 2.662 |
+| stage 5 | 2.649 |
+| CMP6 | 0.881 |
+| sequencer | 0.164 |
 
 ![supply current by block](plots/ds_supply.png)
 
@@ -121,9 +121,15 @@ Stage 1 (`make stage1`: Magic Tcl, the capacitor pairs in common centroid; DRC, 
 
 ## Open items
 
-What the sign-off left open, from `signoff/pending` at commit 264986a:
+What the sign-off left open, from `signoff/pending` at commit 3921ccd:
 
-- `mc`: `make mc SEED=1`, most of `SEED=2` and half of `SEED=3` run (2026-12-23, README): no missing code in the 18 draws that ran, but falls in 9 of them, up to 6 a ramp, and ramp DNL up to 0.56 LSB (ss_cold, draw 20001) (design failures, item 24); not run: three runs of seed 2 (tt draw 20002, ff_hot draw 20001, the ss_cold nominal) and seed 3 at ss_hot and ff_hot
+- `mc`: the mismatch ramps of `make mc`: on the circuit before the strobed later comparators, 9 of 18 draws fell (seeds 1 to 3, 2026-12-23, verification record), and three runs of seed 2 and seed 3 at ss_hot and ff_hot were never run; on the strobed comparators (design review RV10) the nine draws that fell and `make mc SEED=1` at four corners, SEED=2 and 3 at ss_cold are not run yet (each ramp about an hour of one core on the faster machine, two here; the cores of 2026-12-24 went to the sign-off's own runs)
 - `level-crossing`: level-crossing sampling is later work in the specification
-- `laufold:spec:ramp_nonmonotonic`: third attempt, Gear and the one-threshold bridge (clean-clone sign-off, 2026-12-23): 3 falls at ss_cold, one of 8 codes (code 8 among 0s, the input just below -0.5 V, past the end of the range) and two of 1 LSB at code transitions (22 to 21, 30 to 29); tt, ss_hot and ff_hot none. Earlier: 9 at ss_cold and 6 at ss_hot (first-cut comparators), 3 at ss_cold and 1 at tt (trapezoidal rule) (design failures, items 20 to 22); the code-8 fall is a held decision of stage 3 that jumped to the other state in one time step 76 ns after it was made (design failures, item 23), the two 1-LSB falls are not analysed yet
-- `dnl-draws`: the DNL row is met on the sign-off's 10 draws at each corner (worst 0.479 LSB), but the model over 100 further draws at tt (design review DR4, 2026-12-23, README) puts 13 of them over 0.5 LSB (worst 1.049 LSB, draw 10082), all at codes 31 and 32: stage 1's residue offset, sigma 6.7 mV, against a budget of 2.0 mV for the whole mid-code offset (design failures, item 39); not fixed yet
+- `dnl-draws`: on the circuit of 2026-12-23 the DNL row was met on the sign-off's 10 draws at each corner (worst 0.479 LSB; on the strobed circuit sample 5 misses, laufold:spec:dnl below), but the model over 100 further draws at tt (design review DR4, 2026-12-23, README) puts 13 of them over 0.5 LSB (worst 1.049 LSB, draw 10082), all at codes 31 and 32: stage 1's residue offset, sigma 6.7 mV, against a budget of 2.0 mV for the whole mid-code offset (design failures, item 39); not fixed yet
+- `cmp-slew-flag`: benches/cmp.sp: slew_at_bound can never be 1, as its outer search bin lies at 3.875 mV and its flag at 3.9 mV, so a flip at the search's edge prints a figure, not 999 (found by the model bench's helper, 2026-12-24); not mended yet
+- `model-fits`: model/fit/CORNER.json are the nominal fits of 2026-12-23, made on the circuit before the strobed later comparators and the undrawn stages' new wire loads; `make model` has not been run since (the model bench refits at every run, so the rows do not read these files)
+- `stage1-memory`: stage 1's comparator decides a step of +1/16 LSB over its threshold as 0 right after -0.45 V and as 1 right after -1/8 LSB (tt; design failures, item 43); cause not traced, the model has no such memory
+- `laufold:spec:dnl`: the model's DNL over the sign-off's 10 mismatch samples: sample 5 misses 0.5 LSB at every corner, 0.59 to 0.63 LSB at codes 31 and 32 (tt 0.594, ss_cold 0.594, ss_hot 0.602, ff_hot 0.626; every other sample at most 0.47 LSB; clean-clone CI of f51770e, 2026-12-24), as design review DR4's 100 draws foretold (13 of them over 0.5 LSB): stage 1's residue offset, sigma 6.7 mV (design failures, item 39); the netlist gained devices this session (the strobes' gates, CQ and CQB), which likely moves every mismatch draw, so these samples need not be the dice of 2026-12-23, when all ten met (not checked); the fix, the offsets of stages 1 and 2 stored in their sample phase, is the next part of the plan (second phase, offsets stored)
+- `laufold:spec:hold_loose_read_margin`: the hold bench under the trapezoidal rule (hold_loose), ff_hot: 5 of the sign-off's 30 mismatch samples (6, 18, 20, 26, 29; `signoff sim ... hold_loose --samples 30`, 2026-12-24) read a decision that did not move Q, a read margin of -2.0 us; every other corner met in all 30. Analysed on development draw 10012 (the same figure): the StrongARM of a later comparator, 9 ns into the strobe of its first decision and after deciding right, took the other state in one 0.58 ns step with its preamplifier still 0.19 V the right way, so Q held the wrong bit until the next decision. The hold bench under the converter decks' Gear met at every corner (design failures, items 40 and 44). Not fixed yet: the StrongARM's own nodes (about 2 fF) are still under the step control's charge floor during the strobe; a candidate fix, a 4.4 x 4.4 um MIM (about 42 fF) from each StrongARM output (OUTA, OUTB) of xschem/comparator.sch to VSS (kept on branch rv9-x7, commit 171c753), met hold_loose and hold at every corner over the sign-off's 30 samples (development runs, 2026-12-25, verification record), not merged: the converter's ramps and sines, the cmp bench and the power benches have not run on it
+- `laufold:spec:hold_loose_wrong`: the same bench at ff_hot, sample 26: one decision read wrong at the sequencer's read (hold_wrong 1; the other 119 runs of hold_loose 0), likely the same flip within a strobe as under hold_loose_read_margin (not analysed); the same candidate fix gave 0 wrong bits there
+- `cmp-deck`: benches/cmp.sp and model/decks/later_cmp.sp still drive the later comparator with a 1 us LAT at the default chgtol, where the product's LAT is an 11 to 17 ns strobe; at ff_hot the floor moves offsets by up to 0.25 mV and the strobe moves later offsets by up to 0.875 mV a sample; ileak_na is mostly the latch recharging after each LAT pulse, not leakage (design failures, item 45); a mended cmp deck was made on a helper's branch (helper-cmp, 2026-12-24), which is not in this repository since (2026-12-25): its changes are listed in item 45, to be made again

@@ -5,6 +5,162 @@ figures, including the runs of earlier circuits. The README gives the current re
 the circuit it ran on. The design failures met on the way are in the design failures list (`doc/failures.md`),
 the design-review findings in the review table (`doc/design_review.rst`).
 
+## Clean-clone CI of 90c2e69 (2026-12-25)
+
+`bash .ci/run` in a new clone of 90c2e69 (the circuit and benches of a6c95c1; documents, comments and the pending
+list's reasons changed since) with an empty HOME, on a machine like that of the CI of a6c95c1 below (8 cores at
+2.0 GHz; the flow took 153 s), with the development runs of the next section beside it for most of its
+first three hours (up to eight more simulations at a time). It began at 04:57 and ended at 08:34: 217 minutes. Exit 0.
+
+- Build 177 s, tests 10 s, the whole sign-off 12567 s: the specification's table SIGNOFF OPEN, 25 of 28 spec items
+  passed (11420 s), the three failures the pending rows `dnl`, `hold_loose_wrong` and `hold_loose_read_margin`;
+  every planted fault caught (faults check PASS, 3 of 3, 1145 s). Stage 1's sign-off: SIGNOFF PASS (29 s).
+- Every figure of the datasheet equals that of the CI of a6c95c1: `make datasheet` from this run's folders, in the
+  clone brought to 3921ccd (documents and the pending list's reasons only), changed only the run's name and the
+  open items (`doc/datasheet.md` is that output).
+- Monitored CPU: 1230 minutes (ramp 490, 118 to 131 a corner; model 248, sine 157, wake 101, cmp 78, hold 57,
+  hold_loose 41, power 33, power_blocks 17, pd 6). The runs beside it inflate the wall times, and likely the CPU
+  times, against the CI of a6c95c1.
+
+## trtol 7 and held decisions on the strobed circuit (design review RV9 and RV10; 2026-12-25)
+
+A study and a candidate fix on a branch; main's circuit and its converter decks (Gear at trtol 1) are unchanged.
+Development runs on this machine while the clean-clone CI of 90c2e69 ran beside them: each a plain
+`ngspice -b` on a copy of the deck that `signoff sim` wrote, or `signoff sim` itself where named (folders under
+/tmp, not kept).
+
+**Short sine records.** The sine deck at tt run to 110 us (the wake-up and the first 16 samples of the record,
+from 30.5 us), and the same deck with `xtrtol=7` (or the floor named) added to its option line and nothing else
+changed; the codes read at each CLK rising edge of two runs compared, and Q1 to Q6 every 0.25 us.
+
+| cells of the deck | setting | CPU | record codes (of 16) that differ from trtol 1 on the same cells | first decision that differs |
+|---|---|---|---|---|
+| as built (90c2e69) | trtol 1 (signed off) | 13.8 min | | |
+| as built | `xtrtol=7` | 6.5 min | 3: 34.5 us (34 / 31), 38.5 us (26 / 32), 42.5 us (40 / 39) | stage 1 decides 0 for x = +34 mV; before the record, stage 3 decided 1 for an input of -0.278 V |
+| as built | trtol 1, `chgtol=1e-16` | 37.5 min | none (nor in the wake-up before the record) | |
+| as built | `xtrtol=7 chgtol=1e-16` | 20.6 min | 14 | |
+| V1: a 4.4 x 4.4 um MIM (about 42 fF) from each StrongARM output (OUTA, OUTB) of the later comparators to VSS | trtol 1 | 15.5 min | none against the circuit as built | |
+| V1 | `xtrtol=7` | 7.5 min | 2: 66.5 us (54 / 31), 86.5 us (2 / 32) | stage 1 decides 0 for x = +0.36 V (its residue saturates at -1.21 V) |
+| V2: a 3.1 x 3.1 um MIM (about 22 fF) from each of OUTA, OUTB, X1 and X2 of the later comparators | `xtrtol=7` | 7.6 min | 1: 34.5 us (34 / 31), against V2 at trtol 1 | stage 1 decides 0 for x = +34 mV |
+| V3: V1, and 42 fF MIMs on stage 1's comparator OUTA, OUTB, Q and QB (added to its extracted netlist) | `xtrtol=7` | 7.3 min | 1: 30.5 us (33 / 31), against V3 at trtol 1 (whose codes are V1's) | stage 1 decides 0 for x = +16 mV |
+| V4: V3, and a 3.1 x 3.1 um MIM (about 22 fF) on each of X1 and X2 of stage 1's comparator (run after the CI had ended) | trtol 1 | 10.7 min | none against the circuit as built | |
+| V4 | `xtrtol=7` | 4.7 min | none | |
+
+So the signed-off setting's codes on this record are those of a floor a hundred times tighter, at 2.7 times the
+cost; at trtol 7 the later comparators decide wrong on the circuit as built, and stage 1's comparator on every
+variant tried, within a few LSB of its threshold and once far from it. Stage 1's comparator decides on its replica
+hold (about 206 fF a side, floating from PHSE's fall). At the wrong decision of 34.5 us (the deck as built run to
+36 us under both settings, the held copy and the comparator's nodes saved) the held copy and the preamplifier
+agree: HP - HN is +30.13 mV at trtol 1 and +30.40 mV at trtol 7 as PHA rises (34.58 us), the second preamplifier
+stage's output +0.158 V and +0.083 V, both the right way; at trtol 1 the StrongARM then takes OUTA low (Q1 = 1),
+at trtol 7 it has taken OUTB low by 34.58 us, with PHA still rising (Q1 = 0). So the wrong bit is made in the
+StrongARM's regeneration from an input of some 80 mV, not in the hold. With capacitors on X1 and X2 of stage 1's
+StrongARM as well (V4), trtol 7 gave trtol 1's codes on this short record, at 2.3 times less CPU. The whole sine on V4 at
+trtol 7 (each corner's deck as `signoff sim` wrote it, V4's cells, eight runs at a time on the otherwise idle
+machine), against the trtol-1 records of the CI of 90c2e69 (the circuit as built):
+
+| corner | CPU, trtol 7 | SNDR, trtol 7 | SNDR, trtol 1 (CI) | codes of 64 that differ |
+|---|---|---|---|---|
+| tt | 16.3 min | 36.791 dB | 36.791 dB | none |
+| ss_cold | 18.5 min | 22.862 dB | 37.524 dB | 2 (61 / 62, 59 / 47) |
+| ss_hot | 16.4 min | 19.685 dB | 37.684 dB | 1 (49 / 31) |
+| ff_hot | 16.2 min | 6.908 dB | 36.683 dB | 12, most of them read 31 or 32 |
+
+V4's own sines at trtol 1 (the same runs at trtol 1, 32.9 to 36.4 CPU-min) give the as-built codes at all four
+corners, 64 of 64 each. So the capacitors change no code at trtol 1, and V4 does not cure trtol 7 away from tt. With the tighter floor, trtol 7
+was slower than trtol 1 and wrong almost everywhere (not analysed). No setting is admitted.
+
+**The hold bench at trtol 7** (`benches/hold.sp` with `.option trtol=7` in place of trtol 1, Gear, as a bench of a
+scratch copy of the tree; `signoff sim ... --corner ff_hot --samples 30`, the sign-off's samples 1 to 30):
+
+| cells | wrong bits at the read | held bits that moved | least read margin under 1 us |
+|---|---|---|---|
+| as built | 21, in 12 of 28 samples (in 2 more a measure found no crossing) | 0 | 26 of 28 samples |
+| V1 | 0 | 0 | 28 of 30: always the first counted decision of the two comparators on STB2, whose Q had not crossed in that strobe (Q already held that decision's value, so the first strobe after EN had not written its own; not looked at further) |
+| V2 | 0 | 0 | 17 of 30 |
+
+**V1 on the sign-off's hold rows** (`signoff sim signoff/laufold.toml hold --corner C --samples 30 -j 2` and the
+same for hold_loose, in a worktree of branch `rv9-x7`, whose one commit on 90c2e69 adds COA and COB to
+`xschem/comparator.sch`; the schematic's netlist equals the hand-edited one of the runs above):
+
+| bench (integration) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| hold (Gear, trtol 1): changes / wrong / least read margin | 0 / 0 / 1.9955 us | 0 / 0 / 1.9931 us | 0 / 0 / 1.9935 us | 0 / 0 / 1.9967 us |
+| hold_loose (trapezoidal rule, trtol 1) | 0 / 0 / 1.9955 us | 0 / 0 / 1.9931 us | 0 / 0 / 1.9935 us | 0 / 0 / 1.9967 us |
+
+On the circuit as built, hold_loose at ff_hot misses on samples 6, 18, 20, 26 and 29 (pending rows
+`hold_loose_read_margin` and `hold_loose_wrong`); with V1 none does. The capacitors slow the decision: Q crosses
+half the supply 1.28 to 3.03 ns after the strobe's half-supply point at ss_cold with V1 and 0.71 to 2.45 ns as
+built (480 decisions each, the hold bench at ss_cold; the strobe lasts at least 16.4 ns there, 10.5 ns at ff_hot,
+where V1's Q crosses at 0.61 to 1.22 ns). The branch is not merged: the converter's ramps and sines, the cmp bench
+(whose later comparator offsets the capacitors may move) and the power benches have not run on it.
+
+## Clean-clone CI of a6c95c1 (2026-12-24 to 25)
+
+`bash .ci/run` in a new clone of a6c95c1 (the circuit of 365547a; bench time-outs raised to stop hung runs only:
+ramp 240 min, sine 120, power and power_blocks 60) with an empty HOME, on the same slower machine as the section
+below, nothing else running beside it. It began at 23:52 and ended at 02:40: 168 minutes, over CI's 120. Exit 0.
+
+- Build 173 s, tests 11 s (60 passed), the specification's sign-off 9862 s: SIGNOFF OPEN, 25 of 28 spec items
+  passed, the three failures the pending rows `dnl` (0.5937 / 0.5939 / 0.6021 / 0.6262 LSB, sample 5),
+  `hold_loose_wrong` (1, ff_hot sample 26) and `hold_loose_read_margin` (-2.00294 us, ff_hot sample 26; 5 of 30
+  samples outside). Every planted fault caught (faults check PASS, 3 of 3, 1210 s). Stage 1's sign-off: SIGNOFF
+  PASS (27 s). `make datasheet` wrote its copy (6 s).
+- The ramps ended this time: missing codes 0 and falls 0 at every corner, ramp DNL 0.2185 LSB (0.2218 at
+  ss_hot), 6835 to 7644 s of wall time a corner. The sines: 36.791 / 37.524 / 37.684 / 36.683 dB (tt, ss_cold,
+  ss_hot, ff_hot), 2136 to 2444 s a corner. Every other figure equals the one in the section below and in the
+  README's table: the hold rows 0, 0 and 1.99373 us at the least over 120 runs each (Gear), and hold_loose's.
+- Monitored CPU: 1188 minutes (ramp 465, model 232, sine 142, wake 108, cmp 81, hold 58.5, hold_loose 41, power
+  35, power_blocks 16.5, pd 7).
+- `doc/datasheet.md` and its plots were made from this run's folders (`make datasheet` in the clone).
+
+## Clean-clone CI of 365547a on a slower machine (2026-12-24)
+
+`bash .ci/run` in a new clone of 365547a with an empty HOME, on a machine of 8 cores where each run took about
+twice its time in the CI of f51770e (the model bench 247 CPU-minutes against 109, wake 90.5 against 47, cmp 71.8
+against 40; nothing else ran beside it). The landing CI of the same commit, on the CI's own machine, passed in
+4509 s.
+
+- Build 204 s, tests 12 s (60 passed), the specification's sign-off 9677 s: SIGNOFF FAIL. Stage 1's sign-off:
+  SIGNOFF PASS (32 s). Every planted fault caught (faults check PASS, 1223 s).
+- The sign-off's errors are time-outs: the four ramps had reached 652.5 us of their 1066 us, at tt, after 88
+  minutes (about 7 us a minute, so some 145 minutes a ramp) when the bench's 110-minute time-out stopped them, and
+  the sines at tt and ss_cold reached their 50-minute time-out. `make datasheet` then failed, as the ramps left no
+  records.
+- Its failures are the pending rows: `dnl` (tt 0.5937, ss_cold 0.5939, ss_hot 0.6021, ff_hot 0.6262 LSB, sample 5),
+  `hold_loose_wrong` (1, ff_hot sample 26) and `hold_loose_read_margin` (-2.003 us, ff_hot).
+- Every figure it gave equals, to the README's rounding, the one in the README's results table (from the CI of
+  f51770e; for the hold rows, from the development runs above): the sines at ss_hot
+  37.684 dB and ff_hot 36.683 dB; the model's SNDR 36.567 dB at the least; OTA gain, phase margins, bias start-up,
+  comparator offsets, wake-up (19 to 22 us), powered-down current (ff_hot 344.3 nA, tt 50.92 nA), active power
+  37.24 uW, the model's agreement, the logic and the flow; the hold bench (Gear) 0, 0 and 1.9937 us at the least
+  at the four corners, and hold_loose's; stage 1's loop 86.9 to 90.8 deg.
+- Monitored CPU (`scripts/bench_times.py --cpu` in its log): 1163 minutes in all, of which ramp 425 and sine 180
+  (runs stopped at their time-outs), model 247, wake 90.5, cmp 71.8, hold 50.0, hold_loose 38.4, power 31.6,
+  power_blocks 19.3, pd 6.1, the rest under 2.
+
+## `.option xtrtol=7` on the current circuit (2026-12-24)
+
+The converter decks run Gear at trtol 1, which their XSPICE devices set; `.option xtrtol=7` gives back ngspice's
+default of 7. It was refused on earlier circuits (design failures, items 17 and 22; README, simulation cost), all
+of them before the strobed later comparators. It was tried again on this circuit, for design review RV9: the
+sine decks of the CI above (each corner's `run.sp` as signoff wrote it, commit 365547a) rerun by plain
+`ngspice -b` in folders of their own, with `xtrtol=7` added to the option line alone, eight runs at a time on
+this machine.
+
+| corner | run time, xtrtol 7 (wall, CPU) | run time, trtol 1 (wall, CPU) | SNDR, xtrtol 7 | SNDR, trtol 1 | codes of 64 that differ |
+|---|---|---|---|---|---|
+| tt | 953 s, 945 s | 2311 s, 2172 s | 15.486 dB | 36.791 dB | 16, by up to 26 codes |
+| ss_cold | 946 s, 938 s | 2444 s, 2299 s | 20.361 dB | 37.524 dB | 4, by up to 16 codes |
+| ss_hot | 923 s, 914 s | 2862 s, 2658 s | 7.820 dB | 37.684 dB | 10, by up to 29 codes |
+| ff_hot | 929 s, 919 s | 2780 s, 2575 s | 1.733 dB | 36.683 dB | 35, by up to 35 codes |
+
+The trtol 1 figures at ss_hot and ff_hot are those of the CI above; at tt and ss_cold, where that CI's sines
+stopped at their time-out, those of the CI of a6c95c1 (first section), whose records at ss_hot and ff_hot have the
+same codes as the CI above. About three times faster, and the codes are wrong at every corner (many of the wrong
+ones are 31 or 32, mid-scale; not analysed further). The setting stays out. A ramp at tt under each setting was
+stopped once the sines had decided it.
+
 ## Held decisions and the converter's integration (design review RV10)
 
 The later comparators latch in a strobe from the clock generator over the early lead and hold the bit on their
