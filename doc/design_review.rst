@@ -225,7 +225,8 @@ figures of the whole table come from the runs listed in the README's results.
        30 samples at four corners); the converter rows; the mismatch ramps that fell
      - built; figures in the README: the hold rows, the ramp rows at four corners; the nine mismatch draws that
        fell are not rerun yet (pending mc); hold_loose misses at ff_hot (pending): a 42 fF MIM on each StrongARM
-       output, on branch rv9-x7, met hold and hold_loose at every corner (2026-12-25), not merged yet
+       output met hold and hold_loose at every corner (2026-12-25, on a branch not in this repository),
+       not merged yet
    * - RV16
      - stages 2 to 5 with 9 fF on each top plate and 20 fF on each OTA output
      - settling and margins read optimistic

@@ -28,15 +28,13 @@ benches.
 
 **Status: every row of the specification met at every corner but the model's DNL (pending, below).** Each row
 with its limit and the figure at each corner (the worst over the samples where a row has them), from the
-clean-clone CI of a6c95c1 (`bash .ci/run`, empty HOME, 8 cores, nothing else running, 2026-12-24 to 25): the
-specification's sign-off SIGNOFF OPEN in 9862 s, every failure on the pending list; stage 1's own sign-off
-SIGNOFF PASS. That CI took 168 minutes on that machine, over CI's 120 (simulation cost, below); the landing CI of
-365547a, the same circuit, passed in 4509 s on the CI's own machine. The clean-clone CI of 90c2e69 (2026-12-25,
-the same circuit, development runs beside it) gave every figure of the datasheet again, and the datasheet is made
-from it. Converter rows simulate
-stage 1's extracted netlist (capacitance only) with every other block on its schematic; model rows come from the
-model fitted to block simulations with the same extracted stage 1. Rows not met are on `signoff/pending`, each
-with its reason.
+clean-clone CI of a842bd7 (`bash .ci/run`, empty HOME, 8 cores, nothing else running, 2026-12-25): the
+specification's sign-off SIGNOFF OPEN, every failure on the pending list (6604 s for its table, 7467 s with the
+planted faults); stage 1's own sign-off SIGNOFF PASS. That CI took 127 minutes, over CI's 120 (simulation cost,
+below). Every figure equals that of the earlier CIs of the same circuit (verification record). Converter rows
+simulate stage 1's extracted netlist (capacitance only) with every other block on its schematic; model rows come
+from the model fitted to block simulations with the same extracted stage 1. Rows not met are on
+`signoff/pending`, each with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -64,35 +62,37 @@ with its reason.
 Planted faults (`tests/faults/`, patches that signoff applies to a copy; each must turn its check from pass to
 fail): `seq_stage3_early` (row logic_failures), `stage_cmp_inputs_crossed` (row model_thresholds, patch renewed
 for the comparator's strobe port), `bias_rs_decimal` (row active_power) and `stage1_vref_labels` (LVS of the
-drawn stage 1, caught in that CI's stage-1 sign-off, SIGNOFF PASS). In the CI of a6c95c1 every one was caught
-(its faults' check PASS, 1210 s; stage 1's PASS).
+drawn stage 1, caught in that CI's stage-1 sign-off, SIGNOFF PASS). In the CI of a842bd7 every one was caught
+(its faults' check PASS, 3 of 3, 862 s; stage 1's PASS).
 
-Simulation cost (design review RV9): not within the plan's 220 CPU-minutes, and the CPU time of a run changes about
-twofold between the machines met. The CI of a6c95c1 (above; a machine on which each run took about twice its time
-in the CI of f51770e) took 168 minutes in all (from the times it began and ended), the specification's sign-off
-9862 s, and summed 1188 CPU-minutes over its monitored runs (`scripts/bench_times.py --cpu` in its log): ramp 465
-(111 to 124 a corner), model 232, sine 142 (33 to 38 a corner), wake 108, cmp 81, hold 58.5, hold_loose 41, power
-35 (with its planted fault's rerun), power_blocks 16.5, pd 7, the rest under 2. The CI of f51770e (8 cores, two
-helper sessions' runs beside it) took 5731 s for the sign-off and summed 566: ramp 240, sine 88, model 109, wake
-47, cmp 40, power 17, power_blocks 10, hold and hold_loose 11 (then at tt alone), pd 4. The logic and flow commands
-run from the project's folder, outside every run folder, so the monitor does not count them. On the slower machine
-the ramps outran the bench's 110-minute time-out and two sines their 50-minute one (the CI of 365547a there,
-2026-12-24, ended SIGNOFF FAIL on those alone), so the time-outs now stop hung runs only (ramp 240 min, sine 120).
-`.option xtrtol=7`, tried again on the strobed circuit (2026-12-24), ran the sine about three times faster and gave
-wrong codes at every corner (SNDR 1.7 to 20.4 dB), so it stays out (verification record). Short sine records at
-trtol 7 (2026-12-25) traced wrong codes to wrong comparator decisions, stage 1's also with capacitors added on
-every StrongARM output; with capacitors on stage 1's latch nodes X1 and X2 as well, the whole sine at trtol 7 kept
-its codes at tt and lost them at the other three corners (verification record).
+Simulation cost (design review RV9): not within the plan's 220 CPU-minutes, and the CPU time of a run changes up to
+about twofold between the machines met. The CI of a842bd7 (above; 8 cores, AMD EPYC at 2.45 GHz) summed 909
+CPU-minutes over its monitored runs (`scripts/bench_times.py --cpu` in its log): ramp 366 (83 to 104 a corner),
+model 179 (with the four reruns of its planted fault), sine 105 (25 to 28 a corner), wake 104, cmp 52, hold 34,
+hold_loose 23, power 28 (with its planted fault's rerun), power_blocks 12, pd 6, the rest under 1. Its wall time is
+the build (109 s), the specification's table (6604 s, ended about 4 minutes after the ramp at ss_cold, 6370 s),
+then the planted faults (862 s, the longest their rerun of the power bench, 755 s): 127 minutes. On a machine like
+that of the CIs of a6c95c1 and 90c2e69 (8 cores at 2.0 GHz; a ramp took 111 to 131 CPU-minutes there) the CI took
+168 and 217 minutes; the CI of f51770e, on a faster machine, summed 566 CPU-minutes with the hold rows at tt alone,
+and the landing CI of 365547a, the same circuit, passed in 4509 s. The logic and flow commands run from the
+project's folder, outside every run folder, so the monitor does not count them. The benches' time-outs stop hung
+runs only (ramp 240 min, sine 120): on the slower machine the ramps outran a 110-minute one and two sines a
+50-minute one (the CI of 365547a there, 2026-12-24, ended SIGNOFF FAIL on those alone). `.option xtrtol=7`, tried
+again on the strobed circuit (2026-12-24), ran the sine about three times faster and gave wrong codes at every
+corner (SNDR 1.7 to 20.4 dB), so it stays out (verification record). Short sine records at trtol 7 (2026-12-25)
+traced wrong codes to wrong comparator decisions, stage 1's also with capacitors added on every StrongARM output;
+with capacitors on stage 1's latch nodes X1 and X2 as well, the whole sine at trtol 7 kept its codes at tt and lost
+them at the other three corners (verification record).
 
 Still open, each on `signoff/pending`: the DNL row (one mismatch sample in ten over 0.5 LSB at the middle codes,
 design review DR4; the next part of the plan stores the offsets of stages 1 and 2), the hold bench's read margin
-under the trapezoidal rule (5 of 30 samples at ff_hot; a candidate fix, a 42 fF MIM on each StrongARM output of
-the later comparators, met the hold rows at every corner in development runs on branch rv9-x7 and is not merged),
-the mismatch ramps on the new comparators (not run yet), level-crossing sampling, and three finds of the helpers
-of 2026-12-24. The history of the runs, the mismatch ramps and model runs of earlier circuits and the attempts at
-the simulation time are in the verification record; each
-design failure, with its cause and fix, in the design failures list (`doc/failures.md`); the design-review
-findings in the review table (`doc/design_review.rst`).
+under the trapezoidal rule (5 of 30 samples at ff_hot; a candidate fix, a 42 fF MIM on each StrongARM output of the
+later comparators, met the hold rows at every corner in development runs and is not merged; the branch that held it
+is not in this repository), the mismatch ramps on the new comparators (not run yet), level-crossing sampling, and
+three finds of the helpers of 2026-12-24. The history of the runs, the mismatch ramps and model runs of earlier
+circuits and the attempts at the simulation time are in the verification record; each design failure, with its
+cause and fix, in the design failures list (`doc/failures.md`); the design-review findings in the review table
+(`doc/design_review.rst`).
 
 ## Set-up
 

@@ -380,8 +380,8 @@ Each failure met while building Laufold, with its cause and fix (or what is stil
    on the tight floor, a shorter run, narrower first brackets for the comparator searches, a check that each
    stage decides with its input's sign, and a 7-sample agreement check; its 44 runs would cost about 127
    CPU-minutes against 107 today (allowance 25). To be merged and run through the sign-off with the strobed
-   comparators. (The branch is not in this repository: on 2026-12-25 it held main and rv9-x7 alone; the
-   changes listed here are to be made again.)
+   comparators. (The branch is not in this repository; the changes listed here are to be made
+   again.)
 43. **A stage-1 comparator decision that depends on the one before.** Found by the same branch's agreement runs
    (tt, under three integration settings): right after an input of -0.45 V stage 1 decides 0 at +1/16 LSB above
    its threshold, and right after -1/8 LSB it decides 1. The model has no memory, so the agreement check should

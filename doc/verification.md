@@ -5,6 +5,47 @@ figures, including the runs of earlier circuits. The README gives the current re
 the circuit it ran on. The design failures met on the way are in the design failures list (`doc/failures.md`),
 the design-review findings in the review table (`doc/design_review.rst`).
 
+Commits named below that are not in this repository: a6c95c1, 90c2e69 and 3921ccd (2026-12-24 and 25, after
+365547a) and the branch rv9-x7 (commit 171c753). They did not land: the last landing CI that carried them ran out
+of CI's 120 minutes. The files of a6c95c1 to 3921ccd and of the commits after them on main came back as one commit, a842bd7; by
+the record of the session that made them, its circuit, benches and sign-off configuration are those of a6c95c1
+and 90c2e69, and only documents and the pending list's reasons changed after 90c2e69. The branch did not come
+back.
+
+## Clean-clone CI of a842bd7 (2026-12-25)
+
+`bash .ci/run` in a new clone of a842bd7 with an empty HOME, on a machine of 8 cores (AMD EPYC at 2.45 GHz, KVM),
+nothing else running but a build of the working tree in its first two minutes. It began at 13:21:15 and ended at
+15:27:47: 127 minutes, over CI's 120. Exit 0.
+
+- Build 109 s, tests 6 s (60 passed), the whole sign-off 7467 s: the specification's table SIGNOFF OPEN, 25 of 28
+  spec items passed (6604 s), the three failures the pending rows `dnl` (0.6262 LSB at ff_hot, sample 5),
+  `hold_loose_wrong` (1, ff_hot sample 26) and `hold_loose_read_margin` (-2.00294 us, ff_hot sample 26; 5 of 120
+  values outside); every planted fault caught (faults check PASS, 3 of 3, 862 s). Stage 1's sign-off: SIGNOFF PASS
+  (15 s). The power_blocks run for the datasheet: 809 s.
+- `make datasheet` from this run's folders (with a made-up run name, into a folder outside the tree) gave the
+  committed datasheet (the CI of 90c2e69) again but for the run's name and the commit: every row, figure and open
+  item the same, and each of its six plots byte for byte the same. `doc/datasheet.md` is now made from this run.
+- Monitored CPU: 909 minutes (`scripts/bench_times.py --cpu` in its log).
+
+| bench | runs | CPU-minutes | longest run (wall) |
+|---|---|---|---|
+| ramp | 4 | 366 (83 to 104 a corner) | 6370 s, ss_cold |
+| model | 44, and 4 reruns for a planted fault | 179 | 622 s, ss_cold nominal |
+| sine | 4 | 105 (25 to 28 a corner) | 1805 s, ss_cold |
+| wake | 24 | 104 | 331 s |
+| cmp | 120 | 52 | 33 s |
+| hold, hold_loose | 120 each | 34, 23 | |
+| power | 1, and 1 rerun for a planted fault | 28 | 912 s |
+| power_blocks | 1 | 12 | 806 s |
+| pd | 2 | 6 | |
+| ota, bias, stage 1's loop | 4 each | under 1 | |
+
+The wall time is set by the ramp at ss_cold (6370 s; the table ended about 4 minutes after it) and the faults,
+which run once the table has ended (862 s, the longest their rerun of the power bench, 755 s). Against the CI of
+90c2e69 on the 2.0 GHz machine (1230 CPU-minutes, with development runs beside it), the sum here is 0.74 of it:
+the ramps 0.75, the sines 0.67, the model 0.72, the wake runs about the same (104 against 101).
+
 ## Clean-clone CI of 90c2e69 (2026-12-25)
 
 `bash .ci/run` in a new clone of 90c2e69 (the circuit and benches of a6c95c1; documents, comments and the pending
