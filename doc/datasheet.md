@@ -2,7 +2,7 @@
 
 # Laufold: 6-bit, 250 kS/s switched-capacitor folding ADC on SKY130
 
-Every figure here comes from **the clean-clone CI of 90c2e69 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the specification's sign-off 12567 s, with development runs beside it)**, written by `make datasheet` at commit 3921ccd on 2026-12-25. Each is labelled *model* (the real-number SystemVerilog model fitted to block simulations of that corner and sample, stage 1 extracted), *schematic* (transistors, the leaf cells' schematics) or *extracted* (transistors with stage 1 from its layout's extracted netlist, the other blocks from their schematics); the sequencer's rows are labelled *RTL and gates* (its Icarus bench on the RTL and both gate netlists) or *routed* (the OpenROAD flow's routed block).
+Every figure here comes from **the clean-clone CI of a842bd7 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the whole sign-off 7467 s)**, written by `make datasheet` at commit a343fe2 on 2026-12-25. Each is labelled *model* (the real-number SystemVerilog model fitted to block simulations of that corner and sample, stage 1 extracted), *schematic* (transistors, the leaf cells' schematics) or *extracted* (transistors with stage 1 from its layout's extracted netlist, the other blocks from their schematics); the sequencer's rows are labelled *RTL and gates* (its Icarus bench on the RTL and both gate netlists) or *routed* (the OpenROAD flow's routed block).
 
 ## Features
 
@@ -43,7 +43,7 @@ Every figure here comes from **the clean-clone CI of 90c2e69 (bash .ci/run, empt
 
 ## Electrical characteristics
 
-Each row of the specification's table, its limit, and the worst figure at each corner (of its mismatch samples or cases where it has several), from the clean-clone CI of 90c2e69 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the specification's sign-off 12567 s, with development runs beside it). 'not run' marks a corner that the row names and the sign-off has no figure for; '-' a corner that the row does not name.
+Each row of the specification's table, its limit, and the worst figure at each corner (of its mismatch samples or cases where it has several), from the clean-clone CI of a842bd7 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the whole sign-off 7467 s). 'not run' marks a corner that the row names and the sign-off has no figure for; '-' a corner that the row does not name.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | From |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Each row of the specification's table, its limit, and the worst figure at each c
 | `sndr_stretch`: stretch goal on the figure of `sndr` | at least 36 (stretch) | 36.6 (worst of 10) | 36.64 (worst of 10) | 36.63 (worst of 10) | 36.57 (worst of 10) | dB | model |
 | `pd_current_typical_stretch`: stretch goal on the figure of `pd_current` | at most 200 (stretch) | 50.92 | - | - | - | nA | extracted |
 
-Stage 1 drawn (`signoff run signoff/stage1.toml`, the clean-clone CI of 90c2e69 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the specification's sign-off 12567 s, with development runs beside it)):
+Stage 1 drawn (`signoff run signoff/stage1.toml`, the clean-clone CI of a842bd7 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the whole sign-off 7467 s)):
 
 | Row | Where | Figure | From |
 |---|---|---|---|
@@ -121,7 +121,7 @@ Stage 1 (`make stage1`: Magic Tcl, the capacitor pairs in common centroid; DRC, 
 
 ## Open items
 
-What the sign-off left open, from `signoff/pending` at commit 3921ccd:
+What the sign-off left open, from `signoff/pending` at commit a343fe2:
 
 - `mc`: the mismatch ramps of `make mc`: on the circuit before the strobed later comparators, 9 of 18 draws fell (seeds 1 to 3, 2026-12-23, verification record), and three runs of seed 2 and seed 3 at ss_hot and ff_hot were never run; on the strobed comparators (design review RV10) the nine draws that fell and `make mc SEED=1` at four corners, SEED=2 and 3 at ss_cold are not run yet (each ramp about an hour of one core on the faster machine, two here; the cores of 2026-12-24 went to the sign-off's own runs)
 - `level-crossing`: level-crossing sampling is later work in the specification
@@ -130,6 +130,6 @@ What the sign-off left open, from `signoff/pending` at commit 3921ccd:
 - `model-fits`: model/fit/CORNER.json are the nominal fits of 2026-12-23, made on the circuit before the strobed later comparators and the undrawn stages' new wire loads; `make model` has not been run since (the model bench refits at every run, so the rows do not read these files)
 - `stage1-memory`: stage 1's comparator decides a step of +1/16 LSB over its threshold as 0 right after -0.45 V and as 1 right after -1/8 LSB (tt; design failures, item 43); cause not traced, the model has no such memory
 - `laufold:spec:dnl`: the model's DNL over the sign-off's 10 mismatch samples: sample 5 misses 0.5 LSB at every corner, 0.59 to 0.63 LSB at codes 31 and 32 (tt 0.594, ss_cold 0.594, ss_hot 0.602, ff_hot 0.626; every other sample at most 0.47 LSB; clean-clone CI of f51770e, 2026-12-24), as design review DR4's 100 draws foretold (13 of them over 0.5 LSB): stage 1's residue offset, sigma 6.7 mV (design failures, item 39); the netlist gained devices this session (the strobes' gates, CQ and CQB), which likely moves every mismatch draw, so these samples need not be the dice of 2026-12-23, when all ten met (not checked); the fix, the offsets of stages 1 and 2 stored in their sample phase, is the next part of the plan (second phase, offsets stored)
-- `laufold:spec:hold_loose_read_margin`: the hold bench under the trapezoidal rule (hold_loose), ff_hot: 5 of the sign-off's 30 mismatch samples (6, 18, 20, 26, 29; `signoff sim ... hold_loose --samples 30`, 2026-12-24) read a decision that did not move Q, a read margin of -2.0 us; every other corner met in all 30. Analysed on development draw 10012 (the same figure): the StrongARM of a later comparator, 9 ns into the strobe of its first decision and after deciding right, took the other state in one 0.58 ns step with its preamplifier still 0.19 V the right way, so Q held the wrong bit until the next decision. The hold bench under the converter decks' Gear met at every corner (design failures, items 40 and 44). Not fixed yet: the StrongARM's own nodes (about 2 fF) are still under the step control's charge floor during the strobe; a candidate fix, a 4.4 x 4.4 um MIM (about 42 fF) from each StrongARM output (OUTA, OUTB) of xschem/comparator.sch to VSS (kept on branch rv9-x7, commit 171c753), met hold_loose and hold at every corner over the sign-off's 30 samples (development runs, 2026-12-25, verification record), not merged: the converter's ramps and sines, the cmp bench and the power benches have not run on it
+- `laufold:spec:hold_loose_read_margin`: the hold bench under the trapezoidal rule (hold_loose), ff_hot: 5 of the sign-off's 30 mismatch samples (6, 18, 20, 26, 29; `signoff sim ... hold_loose --samples 30`, 2026-12-24) read a decision that did not move Q, a read margin of -2.0 us; every other corner met in all 30. Analysed on development draw 10012 (the same figure): the StrongARM of a later comparator, 9 ns into the strobe of its first decision and after deciding right, took the other state in one 0.58 ns step with its preamplifier still 0.19 V the right way, so Q held the wrong bit until the next decision. The hold bench under the converter decks' Gear met at every corner (design failures, items 40 and 44). Not fixed yet: the StrongARM's own nodes (about 2 fF) are still under the step control's charge floor during the strobe; a candidate fix, a 4.4 x 4.4 um MIM (about 42 fF) from each StrongARM output (OUTA, OUTB) of xschem/comparator.sch to VSS (made on a development branch, rv9-x7, that is not in this repository: its two device lines are to be made again), met hold_loose and hold at every corner over the sign-off's 30 samples (development runs, 2026-12-25, verification record), not merged: the converter's ramps and sines, the cmp bench and the power benches have not run on it
 - `laufold:spec:hold_loose_wrong`: the same bench at ff_hot, sample 26: one decision read wrong at the sequencer's read (hold_wrong 1; the other 119 runs of hold_loose 0), likely the same flip within a strobe as under hold_loose_read_margin (not analysed); the same candidate fix gave 0 wrong bits there
 - `cmp-deck`: benches/cmp.sp and model/decks/later_cmp.sp still drive the later comparator with a 1 us LAT at the default chgtol, where the product's LAT is an 11 to 17 ns strobe; at ff_hot the floor moves offsets by up to 0.25 mV and the strobe moves later offsets by up to 0.875 mV a sample; ileak_na is mostly the latch recharging after each LAT pulse, not leakage (design failures, item 45); a mended cmp deck was made on a helper's branch (helper-cmp, 2026-12-24), which is not in this repository since (2026-12-25): its changes are listed in item 45, to be made again
