@@ -7,10 +7,10 @@ the design-review findings in the review table (`doc/design_review.rst`).
 
 Commits named below that are not in this repository: a6c95c1, 90c2e69 and 3921ccd (2026-12-24 and 25, after
 365547a) and the branch rv9-x7 (commit 171c753). They did not land: the last landing CI that carried them ran out
-of CI's 120 minutes. The files of a6c95c1 to 3921ccd and of the commits after them on main came back as one commit, a842bd7; by
-the record of the session that made them, its circuit, benches and sign-off configuration are those of a6c95c1
-and 90c2e69, and only documents and the pending list's reasons changed after 90c2e69. The branch did not come
-back.
+of CI's 120 minutes. The files of a6c95c1 to 3921ccd and of the commits after them on main came back as one commit,
+a842bd7; by the record of the session that made them, its circuit, benches and sign-off configuration are those of
+a6c95c1 and 90c2e69, and only documents and the pending list's reasons changed after 90c2e69. The branch did not
+come back.
 
 ## Clean-clone CI of a842bd7 (2026-12-25)
 
