@@ -28,7 +28,7 @@ benches.
 
 **Status: every row of the specification met at every corner but the model's DNL (pending, below).** Each row
 with its limit and the figure at each corner (the worst over the samples where a row has them), from the
-clean-clone CI of a842bd7 (`bash .ci/run`, empty HOME, 8 cores, nothing else running, 2026-12-25): the
+clean-clone CI of a842bd7 (`bash .ci/run`, empty HOME, 8 cores, 2026-12-25; verification record): the
 specification's sign-off SIGNOFF OPEN, every failure on the pending list (6604 s for its table, 7467 s with the
 planted faults); stage 1's own sign-off SIGNOFF PASS. That CI took 127 minutes, over CI's 120 (simulation cost,
 below). Every figure equals that of the earlier CIs of the same circuit (verification record). Converter rows

@@ -197,7 +197,7 @@ this machine.
 | ff_hot | 929 s, 919 s | 2780 s, 2575 s | 1.733 dB | 36.683 dB | 35, by up to 35 codes |
 
 The trtol 1 figures at ss_hot and ff_hot are those of the CI above; at tt and ss_cold, where that CI's sines
-stopped at their time-out, those of the CI of a6c95c1 (first section), whose records at ss_hot and ff_hot have the
+stopped at their time-out, those of the CI of a6c95c1 (its section above), whose records at ss_hot and ff_hot have the
 same codes as the CI above. About three times faster, and the codes are wrong at every corner (many of the wrong
 ones are 31 or 32, mid-scale; not analysed further). The setting stays out. A ramp at tt under each setting was
 stopped once the sines had decided it.
