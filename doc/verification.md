@@ -20,20 +20,20 @@ or `signoff sim` of a whole bench in a scratch clone with one option line change
 
 **Where the time goes.** The ramp deck at tt run to 60 us alone, with `rusage all`: 451 s of analysis, 12567 time
 points (8920 accepted, 3647 rejected), 52203 Newton iterations (4.2 a point); of the 451 s, 355 s load the devices,
-39 s factor the matrix and 10 s solve it. The deck has 1092 MOSFETs (stage 1 226, stages 2 to 5 161 or 162 each,
-the clock generator 102, the sixth comparator 43, the bias 29, the bench's kit cells 44), 1178 capacitors (most of
-them stage 1's extracted wiring) and 5941 equations. The same deck to 50 us, writing every accepted point: 87 % of
-the points of 12 to 48 us lie within 100 ns after a CLK edge (5 % of the time), about 250 an edge: some 70 within
-2 ns of a strobe's rise (the comparators regenerating), some 50 as one phase falls 17 ns after the edge, some 50
-as the other rises 78 ns after it; between edges, 2 to 4 points every 100 ns. So a run costs edges x points an
-edge x iterations x devices, and a ramp's 256 periods at 20 to 24 CPU-seconds each are its 83 to 104
-CPU-minutes (the CI of a842bd7). `itl4=40` gave the same counts to the point: the rejected points are the truncation test's, not
-failed Newton iterations.
+39 s factor the matrix and 10 s solve it. The deck has 1092 MOSFETs (in the expanded listing: stage 1 226, stages 2
+to 5 161 or 162 each, the clock generator 102, the sixth comparator 43, the bias 29, the bench's kit cells 44, two
+not attributed), 1178 capacitors (most of them stage 1's extracted wiring) and 5941 equations. The same deck to 50
+us, writing every accepted point: 87 % of the points of 12 to 48 us lie within 100 ns after a CLK edge (5 % of the
+time), about 250 an edge: some 70 within 2 ns of a strobe's rise (the comparators regenerating), some 50 as one
+phase falls 17 ns after the edge, some 50 as the other rises 78 ns after it; between edges, about 2 points every 100
+ns. So a run costs edges x points an edge x iterations x devices, and a ramp deck's 266 periods at 20 to 24
+CPU-seconds each are its 83 to 104 CPU-minutes (the CI of a842bd7). `itl4=40` (alone, 416 s) gave the same counts to
+the point: the rejected points are the truncation test's, not failed Newton iterations.
 
-**`.option bypass=1`** (a device whose terminal voltages moved less than the Newton tolerances is not evaluated
-again). The 60 us above with it (two other runs beside): 283 s, 12422 points, 51602 iterations, 202 s of load;
-1.6 times faster, the points nearly the same. The whole sine with `bypass=1` added to `inc/integration.inc`
-(`signoff sim ... sine --corner C`, up to five other runs beside), against the records of the CI of a842bd7:
+**`.option bypass=1`** (ngspice skips evaluating a device whose terminal voltages moved less than its tolerances).
+The 60 us above with it (two other runs beside): 283 s, 12422 points, 51602 iterations, 202 s of load; 1.6 times
+faster, the points nearly the same. The whole sine with `bypass=1` added to `inc/integration.inc` (`signoff sim ...
+sine --corner C`, up to five other runs beside), against the records of the CI of a842bd7:
 
 | corner | SNDR, bypass | SNDR, CI | codes of 64 that differ (read at; CI / bypass) |
 |---|---|---|---|
@@ -44,31 +44,32 @@ again). The 60 us above with it (two other runs beside): 283 s, 12422 points, 51
 The sine at ss_cold and the ramps at tt and ss_cold were stopped once these had decided it. The cmp bench with
 `bypass=1` in its option line (tt, samples 1 to 4) moved stage 1's offset by up to 0.375 mV (sample 2: 1.031 mV
 against 0.656 mV) and a later comparator's by 0.0625 mV; the hold bench (ff_hot, samples 1 to 4) gave the CI's
-figures to 10 ps (0 changes, 0 wrong, read margin 1.997 us). Every changed code is one code from the CI's, as a decision
-made close to its threshold would give (not traced to a comparator). Not admitted.
+figures to 10 ps (0 changes, 0 wrong, read margin 1.997 us). Every changed code is one code from the CI's, as a
+decision made close to its threshold would give (not traced to a comparator). Not admitted.
 
-**Two control runs** (the same sine decks, three other runs beside each): `tran 0.2u` for `tran 0.25u` (the
-largest step 0.2 us), and `reltol=5e-4` (half ngspice's default) on the integration's option line.
+**Two control runs** (the same sine decks, three other runs beside each): `tran 0.2u` for `tran 0.25u` (the largest
+step 0.2 us), and `reltol=5e-4` (half ngspice's default) on the integration's option line.
 
 | corner | tran 0.2u: codes that differ from the CI | reltol 5e-4: codes that differ from the CI | reltol 5e-4: SNDR | wall, tran 0.2u / reltol 5e-4 |
 |---|---|---|---|---|
 | tt | none | none | 36.791 dB | 1153 s / 1372 s |
 | ff_hot | none | 1: 136.75 us (56 / 55) | 36.663 dB | 1036 s / 1342 s |
 
-So at tt the tighter tolerance keeps the signed-off codes, and `bypass=1`'s two changes there are its own error.
-At ff_hot the tighter tolerance gives 55 at 136.75 us, as `bypass=1` does: the signed-off setting's code there is
-not converged. Two consequences for the simulation cost (RV9):
+So at tt the tighter tolerance keeps the signed-off codes, and `bypass=1`'s two changes there are its own error. At
+ff_hot the tighter tolerance gives 55 at 136.75 us, as `bypass=1` does: the signed-off setting's code there is not
+converged. Two consequences for the simulation cost (RV9):
 
 - Under the rule that admits a setting only where the same records keep their codes, the converter decks' cost is
-  fixed by the circuit: no looser setting tried (`xtrtol=7` in two sections below, `bypass=1` here) keeps the
-  codes. Four
-  ramps alone are 366 CPU-minutes (the CI of a842bd7), over the plan's 220 for the whole sign-off, and the ramp at
-  ss_cold (6370 s), the build (109 s) and the planted faults' stage, which runs after the table (862 s; its
-  model-bench reruns alone 390 to 468 s), already fill CI's 120 minutes on this machine.
-- The signed-off records are themselves not exact: one code in 256 sine samples (ff_hot) moves with a tolerance
-  twice as tight, at about 1.2 to 1.3 times the run time. Comparing a faster setting's codes with the signed-off
-  ones therefore also counts the signed-off setting's own error; a comparison against a tighter reference would
-  not. The choice of reference, and of what the CI may cost, is the lead's (issue note of this session).
+  fixed by the circuit: no looser setting tried (`xtrtol=7` in two sections below, `bypass=1` here) keeps the codes.
+  Four ramps alone are 366 CPU-minutes (the CI of a842bd7), over the plan's 220 for the whole sign-off, and the ramp
+  at ss_cold (6370 s), the build (109 s) and the planted faults' stage, which runs after the table (862 s there; 468
+  s even if its rerun of the power bench were cut below its reruns of the model bench), fill or nearly fill CI's 120
+  minutes on this machine.
+- The signed-off records are themselves not exact: one of the 128 sine codes run at both tolerances (tt and ff_hot)
+  moves with a tolerance twice as tight, at about 1.2 to 1.3 times the run time. Comparing a faster setting's codes
+  with the signed-off ones therefore also counts the signed-off setting's own error; a comparison against a tighter
+  reference would not. Against the tighter reference `bypass=1` still changes two codes at tt, so it stays out under
+  either reading. The choice of reference, and of what the CI may cost, is the lead's (issue note of this session).
 
 ## Clean-clone CI of a842bd7 (2026-12-25)
 
