@@ -200,20 +200,20 @@ figures of the whole table come from the runs listed in the README's results.
      - about 500 CPU-minutes: CI could not end within 120 minutes on 2 cores
      - serious
      - allowances a bench, adding up to 220 CPU-minutes; CPU time of every run in the CI log
-       (`scripts/cpu_monitor.py`, `scripts/bench_times.py --cpu`); cheaper benches by design. A tighter integration
-       floor (chgtol 1e-16) was measured and refused for its cost (Laufold design failures, item 40); `xtrtol=7` on
-       the strobed circuit, about three times faster, was refused again: the sine's codes went wrong at every corner
-       (1.7 to 20.4 dB; Laufold verification record, xtrtol=7 on the current circuit). Short sine records at trtol 7
-       (2026-12-25): stage 1's comparator decides wrong within a few LSB of its threshold, also with capacitors on
-       every StrongARM output; with capacitors on its X1 and X2 as well, the whole sine kept its codes at tt alone
-       (Laufold verification record, trtol 7 and held decisions on the strobed circuit). Where the time goes
-       (2026-12-25): 87 % of the ramp deck's accepted points (tt, 12 to 48 us) lie within 100 ns after a CLK edge,
-       on 1092 MOSFETs whose loading is 79 % of the run; `bypass=1`, 1.6 times faster, changed 4 of 192 sine codes
-       at three corners; a tolerance twice as tight (`reltol=5e-4`) kept tt's codes and changed one at ff_hot, where
-       `bypass=1` changed the same one, so the signed-off records carry an error of their own, and `bypass=1` stays
-       out against either (Laufold verification record, where the converter decks' time goes). Under the present
-       admission rule the four ramps alone exceed the 220 CPU-minutes; the choice of reference and of the CI's cost
-       is the lead's
+       (`scripts/cpu_monitor.py`, `scripts/bench_times.py --cpu`); cheaper benches by design. A tighter
+       integration floor (chgtol 1e-16) was measured and refused for its cost (Laufold design failures, item 40);
+       `xtrtol=7` on the strobed circuit, about three times faster, was refused again: the sine's codes went
+       wrong at every corner (1.7 to 20.4 dB; Laufold verification record, xtrtol=7 on the current circuit).
+       Short sine records at trtol 7 (2026-12-25): stage 1's comparator decides wrong within a few LSB of its
+       threshold, also with capacitors on every StrongARM output; with capacitors on its X1 and X2 as well, the
+       whole sine kept its codes at tt alone (Laufold verification record, trtol 7 and held decisions on the
+       strobed circuit). Where the time goes (2026-12-25): 87 % of the ramp deck's accepted points (tt, 12 to 48 us)
+       lie within 100 ns after a CLK edge, on 1092 MOSFETs whose loading is 79 % of the run; `bypass=1`, 1.6 times
+       faster, changed 4 of 192 sine codes at three corners; a tolerance twice as tight (`reltol=5e-4`) kept tt's
+       codes and changed one at ff_hot, where `bypass=1` changed the same one, so the signed-off records carry an
+       error of their own, and `bypass=1` stays out against either (Laufold verification record, where the converter
+       decks' time goes). Under the present admission rule the four ramps alone exceed the 220 CPU-minutes; the
+       choice of reference and of the CI's cost is the lead's
      - the CI log: each run's wall and CPU time, each bench's sum and the whole sum
      - open: the sums of the CI of this issue's last commit are in the README (simulation cost); the allowances
        are not met yet

@@ -70,24 +70,24 @@ about twofold between the machines met. The CI of a842bd7 (above; 8 cores, AMD E
 CPU-minutes over its monitored runs (`scripts/bench_times.py --cpu` in its log): ramp 366 (83 to 104 a corner),
 model 179 (with the four reruns of its planted fault), sine 105 (25 to 28 a corner), wake 104, cmp 52, hold 34,
 hold_loose 23, power 28 (with its planted fault's rerun), power_blocks 12, pd 6, the rest under 1. Its wall time is
-the build (109 s), the specification's table (6604 s, ended about 4 minutes after the ramp at ss_cold, 6370 s), then
-the planted faults (862 s, the longest their rerun of the power bench, 755 s): 127 minutes. On a machine like that
-of the CIs of a6c95c1 and 90c2e69 (8 cores at 2.0 GHz; a ramp took 111 to 131 CPU-minutes there) the CI took 168 and
-217 minutes; the CI of f51770e, on a faster machine, summed 566 CPU-minutes with the hold rows at tt alone, and the
-landing CI of 365547a, the same circuit, passed in 4509 s. The logic and flow commands run from the project's
-folder, outside every run folder, so the monitor does not count them. The benches' time-outs stop hung runs only
-(ramp 240 min, sine 120): on the slower machine the ramps outran a 110-minute one and two sines a 50-minute one (the
-CI of 365547a there, 2026-12-24, ended SIGNOFF FAIL on those alone). `.option xtrtol=7`, tried again on the strobed
-circuit (2026-12-24), ran the sine about three times faster and gave wrong codes at every corner (SNDR 1.7 to 20.4
-dB), so it stays out (verification record). Short sine records at trtol 7 (2026-12-25) traced wrong codes to wrong
-comparator decisions, stage 1's also with capacitors added on every StrongARM output; with capacitors on stage 1's
-latch nodes X1 and X2 as well, the whole sine at trtol 7 kept its codes at tt and lost them at the other three
-corners (verification record). Most of a converter run is the devices' loading at some 250 time points after each
-clock edge; `.option bypass=1` (2026-12-25) ran the first 60 us of the ramp deck 1.6 times faster and changed 4 of
-192 sine codes at three corners, and a tolerance twice as tight kept tt's codes and changed one at ff_hot, the same
-one that `bypass=1` changed: the signed-off records carry an error of their own, and against that tighter run
-`bypass=1` still changed two codes at tt, so it stays out. Which reference a faster setting must match, and what the
-CI may cost, wait for the lead (pending `sim-cost`; verification record).
+the build (109 s), the specification's table (6604 s, ended about 4 minutes after the ramp at ss_cold, 6370 s),
+then the planted faults (862 s, the longest their rerun of the power bench, 755 s): 127 minutes. On a machine like
+that of the CIs of a6c95c1 and 90c2e69 (8 cores at 2.0 GHz; a ramp took 111 to 131 CPU-minutes there) the CI took
+168 and 217 minutes; the CI of f51770e, on a faster machine, summed 566 CPU-minutes with the hold rows at tt alone,
+and the landing CI of 365547a, the same circuit, passed in 4509 s. The logic and flow commands run from the
+project's folder, outside every run folder, so the monitor does not count them. The benches' time-outs stop hung
+runs only (ramp 240 min, sine 120): on the slower machine the ramps outran a 110-minute one and two sines a
+50-minute one (the CI of 365547a there, 2026-12-24, ended SIGNOFF FAIL on those alone). `.option xtrtol=7`, tried
+again on the strobed circuit (2026-12-24), ran the sine about three times faster and gave wrong codes at every
+corner (SNDR 1.7 to 20.4 dB), so it stays out (verification record). Short sine records at trtol 7 (2026-12-25)
+traced wrong codes to wrong comparator decisions, stage 1's also with capacitors added on every StrongARM output;
+with capacitors on stage 1's latch nodes X1 and X2 as well, the whole sine at trtol 7 kept its codes at tt and lost
+them at the other three corners (verification record). Most of a converter run is the devices' loading at some 250
+time points after each clock edge; `.option bypass=1` (2026-12-25) ran the first 60 us of the ramp deck 1.6 times
+faster and changed 4 of 192 sine codes at three corners, and a tolerance twice as tight kept tt's codes and changed
+one at ff_hot, the same one that `bypass=1` changed: the signed-off records carry an error of their own, and against
+that tighter run `bypass=1` still changed two codes at tt, so it stays out. Which reference a faster setting must
+match, and what the CI may cost, wait for the lead (pending `sim-cost`; verification record).
 
 Still open, each on `signoff/pending`: the DNL row (one mismatch sample in ten over 0.5 LSB at the middle codes,
 design review DR4; the next part of the plan stores the offsets of stages 1 and 2), the hold bench's read margin
