@@ -28,10 +28,11 @@ benches.
 
 **Status: every row of the specification met at every corner but the model's DNL (pending, below).** Each row
 with its limit and the figure at each corner (the worst over the samples where a row has them), from the
-clean-clone CI of a842bd7 (`bash .ci/run`, empty HOME, 8 cores, 2026-12-25; verification record): the
-specification's sign-off SIGNOFF OPEN, every failure on the pending list (6604 s for its table, 7467 s with the
-planted faults); stage 1's own sign-off SIGNOFF PASS. That CI took 127 minutes, over CI's 120 (simulation cost,
-below). Every figure equals that of the earlier CIs of the same circuit (verification record). Converter rows
+clean-clone CI of 15c51e0 (`bash .ci/run`, empty HOME, 8 cores, 2026-12-25; verification record): the
+specification's sign-off SIGNOFF OPEN, every failure on the pending list (5415 s for its table, 6310 s with the
+planted faults); stage 1's own sign-off SIGNOFF PASS. That CI took 107 minutes; the CI of a842bd7, the same circuit
+and benches on a machine of the same description, took 127, over CI's 120 (simulation cost, below). Every figure
+equals that of the earlier CIs of the same circuit (verification record). Converter rows
 simulate stage 1's extracted netlist (capacitance only) with every other block on its schematic; model rows come
 from the model fitted to block simulations with the same extracted stage 1. Rows not met are on
 `signoff/pending`, each with its reason.
@@ -62,8 +63,8 @@ from the model fitted to block simulations with the same extracted stage 1. Rows
 Planted faults (`tests/faults/`, patches that signoff applies to a copy; each must turn its check from pass to
 fail): `seq_stage3_early` (row logic_failures), `stage_cmp_inputs_crossed` (row model_thresholds, patch renewed
 for the comparator's strobe port), `bias_rs_decimal` (row active_power) and `stage1_vref_labels` (LVS of the
-drawn stage 1, caught in that CI's stage-1 sign-off, SIGNOFF PASS). In the CI of a842bd7 every one was caught
-(its faults' check PASS, 3 of 3, 862 s; stage 1's PASS).
+drawn stage 1, caught in that CI's stage-1 sign-off, SIGNOFF PASS). In the CI of 15c51e0 every one was caught
+(its faults' check PASS, 3 of 3, 894 s; stage 1's PASS).
 
 Simulation cost (design review RV9): not within the plan's 220 CPU-minutes, and the CPU time of a run changes up to
 about twofold between the machines met. The CI of a842bd7 (above; 8 cores, AMD EPYC at 2.45 GHz) summed 909
@@ -71,7 +72,10 @@ CPU-minutes over its monitored runs (`scripts/bench_times.py --cpu` in its log):
 model 179 (with the four reruns of its planted fault), sine 105 (25 to 28 a corner), wake 104, cmp 52, hold 34,
 hold_loose 23, power 28 (with its planted fault's rerun), power_blocks 12, pd 6, the rest under 1. Its wall time is
 the build (109 s), the specification's table (6604 s, ended about 4 minutes after the ramp at ss_cold, 6370 s),
-then the planted faults (862 s, the longest their rerun of the power bench, 755 s): 127 minutes. On a machine like
+then the planted faults (862 s, the longest their rerun of the power bench, 755 s): 127 minutes. The CI of 15c51e0
+(above), on another machine of that description with the same figures and codes, summed 753 CPU-minutes (ramp 298,
+model 149, sine 111, wake 60, cmp 40, hold 27, hold_loose 25, power 24, power_blocks 14, pd 4) and took 107
+minutes: its ramp at ss_cold 4848 s, its table 5415 s, its planted faults 894 s. On a machine like
 that of the CIs of a6c95c1 and 90c2e69 (8 cores at 2.0 GHz; a ramp took 111 to 131 CPU-minutes there) the CI took
 168 and 217 minutes; the CI of f51770e, on a faster machine, summed 566 CPU-minutes with the hold rows at tt alone,
 and the landing CI of 365547a, the same circuit, passed in 4509 s. The logic and flow commands run from the

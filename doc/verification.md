@@ -12,6 +12,26 @@ a842bd7; by the record of the session that made them, its circuit, benches and s
 a6c95c1 and 90c2e69, and only documents and the pending list's reasons changed after 90c2e69. The branch did not
 come back.
 
+## Clean-clone CI of 15c51e0 (2026-12-25)
+
+`bash .ci/run` in a new clone of 15c51e0 (the circuit, benches and configuration of a842bd7; documents only since)
+with an empty HOME, on this session's machine (8 cores, AMD EPYC at 2.45 GHz, KVM), after the development runs of
+the next section had ended; nothing else simulated beside it. It began at 18:55:59 and ended at 20:43:20: 107
+minutes. Exit 0.
+
+- Build 123 s, tests 8 s (60 passed), the whole sign-off 6310 s: the specification's table SIGNOFF OPEN, 25 of 28
+  spec items passed (5415 s), the three failures the pending rows `dnl`, `hold_loose_wrong` and
+  `hold_loose_read_margin`; every planted fault caught (faults check PASS, 3 of 3, 894 s). Stage 1's sign-off:
+  SIGNOFF PASS (24 s). The power_blocks run for the datasheet: 947 s.
+- Every one of the 917 values of its `spec/values.csv` equals that of the CI of a842bd7, and the ramps' and sines'
+  records give the same codes at every reading (267 and 75 records a corner). `doc/datasheet.md` is now made from
+  this run (`make datasheet` in the clone brought to the documents that followed): it changed only in the run's
+  name, the commit and the open items (the row `sim-cost`); its plots came out byte for byte the same.
+- Monitored CPU: 753 minutes (ramp 298, 72 to 79 a corner; model 149; sine 111; wake 60; cmp 40; hold 27;
+  hold_loose 25; power 24; power_blocks 14; pd 4). The ramp at ss_cold took 4848 s of wall time (6370 s in the CI
+  of a842bd7), the sines 1703 to 1854 s (1585 to 1805 s there), the wake runs 60 CPU-minutes (104 there): the same
+  decks and codes, on a machine of the same description.
+
 ## Where the converter decks' time goes, and `.option bypass=1` (design review RV9; 2026-12-25)
 
 Development runs on this machine (8 cores, AMD EPYC at 2.45 GHz) on the circuit of a842bd7, whose circuit and
@@ -47,8 +67,14 @@ against 0.656 mV) and a later comparator's by 0.0625 mV; the hold bench (ff_hot,
 figures to 10 ps (0 changes, 0 wrong, read margin 1.997 us). Every changed code is one code from the CI's, as a
 decision made close to its threshold would give (not traced to a comparator). Not admitted.
 
-**Two control runs** (the same sine decks, three other runs beside each): `tran 0.2u` for `tran 0.25u` (the largest
-step 0.2 us), and `reltol=5e-4` (half ngspice's default) on the integration's option line.
+**The planted bias fault on a shorter bench.** `bias_rs_decimal` (the bias resistor a tenth of its length) reruns
+the power bench, the longest of the planted faults' stage. On the bias bench instead (the patch applied to a scratch
+clone, `signoff sim ... bias` at the four corners) `bias_startup` read 0.109 to 0.177 us, well within its 3 us: the
+bias bench's row does not see the fault, so the fault stays on the active-power row.
+
+**Two control runs** (the sine bench as committed with one change each, `signoff sim` at tt and ff_hot, three other
+runs beside each): `tran 0.2u` for `tran 0.25u` (the largest step 0.2 us), and `reltol=5e-4` (half ngspice's
+default) on the integration's option line.
 
 | corner | tran 0.2u: codes that differ from the CI | reltol 5e-4: codes that differ from the CI | reltol 5e-4: SNDR | wall, tran 0.2u / reltol 5e-4 |
 |---|---|---|---|---|
@@ -61,10 +87,10 @@ converged. Two consequences for the simulation cost (RV9):
 
 - Under the rule that admits a setting only where the same records keep their codes, the converter decks' cost is
   fixed by the circuit: no looser setting tried (`xtrtol=7` in two sections below, `bypass=1` here) keeps the codes.
-  Four ramps alone are 366 CPU-minutes (the CI of a842bd7), over the plan's 220 for the whole sign-off, and the ramp
-  at ss_cold (6370 s), the build (109 s) and the planted faults' stage, which runs after the table (862 s there; 468
-  s even if its rerun of the power bench were cut below its reruns of the model bench), fill or nearly fill CI's 120
-  minutes on this machine.
+  Four ramps alone are 298 to 366 CPU-minutes (the CIs of 15c51e0 and a842bd7), over the plan's 220 for the whole
+  sign-off, and the CI's wall time hangs on the machine: the ramp at ss_cold took 4848 s in the CI of 15c51e0 and
+  6370 s in that of a842bd7, on two machines of the same description, and with the build and the planted faults'
+  stage, which runs after the table (894 and 862 s), the CI took 107 and 127 minutes.
 - The signed-off records are themselves not exact: one of the 128 sine codes run at both tolerances (tt and ff_hot)
   moves with a tolerance twice as tight, at about 1.2 to 1.3 times the run time. Comparing a faster setting's codes
   with the signed-off ones therefore also counts the signed-off setting's own error; a comparison against a tighter
