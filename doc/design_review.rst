@@ -209,11 +209,12 @@ figures of the whole table come from the runs listed in the README's results.
        whole sine kept its codes at tt alone (Laufold verification record, trtol 7 and held decisions on the
        strobed circuit). Where the time goes (2026-12-25): 87 % of the ramp deck's accepted points (tt, 12 to 48 us)
        lie within 100 ns after a CLK edge, on 1092 MOSFETs whose loading is 79 % of the run; `bypass=1`, 1.6 times
-       faster, changed 4 of 192 sine codes at three corners; a tolerance twice as tight (`reltol=5e-4`) kept tt's
-       codes and changed one at ff_hot, where `bypass=1` changed the same one, so the signed-off records carry an
-       error of their own, and `bypass=1` stays out against either (Laufold verification record, where the converter
-       decks' time goes). Under the present admission rule the four ramps alone exceed the 220 CPU-minutes; the
-       choice of reference and of the CI's cost is the lead's
+       faster on the ramp deck's first 60 us, changed 4 of the 192 sine codes of three corners (2 at tt, 2 at
+       ff_hot); a tolerance twice as tight (`reltol=5e-4`) kept tt's codes and changed one at ff_hot, where
+       `bypass=1` changed the same one, so the signed-off records carry an error of their own, and `bypass=1` stays
+       out against either (Laufold verification record, where the converter decks' time goes). Under the present
+       admission rule the four ramps alone exceed the 220 CPU-minutes; the choice of reference and of the CI's cost
+       is the lead's
      - the CI log: each run's wall and CPU time, each bench's sum and the whole sum
      - open: the sums of the CI of this issue's last commit are in the README (simulation cost); the allowances
        are not met yet

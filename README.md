@@ -88,10 +88,11 @@ traced wrong codes to wrong comparator decisions, stage 1's also with capacitors
 with capacitors on stage 1's latch nodes X1 and X2 as well, the whole sine at trtol 7 kept its codes at tt and lost
 them at the other three corners (verification record). Most of a converter run is the devices' loading at some 250
 time points after each clock edge; `.option bypass=1` (2026-12-25) ran the first 60 us of the ramp deck 1.6 times
-faster and changed 4 of 192 sine codes at three corners, and a tolerance twice as tight kept tt's codes and changed
-one at ff_hot, the same one that `bypass=1` changed: the signed-off records carry an error of their own, and against
-that tighter run `bypass=1` still changed two codes at tt, so it stays out. Which reference a faster setting must
-match, and what the CI may cost, wait for the lead (pending `sim-cost`; verification record).
+faster and changed 4 of the 192 sine codes of three corners (2 at tt, 2 at ff_hot), and a tolerance twice as tight
+kept tt's codes and changed one at ff_hot, the same one that `bypass=1` changed: the signed-off records carry an
+error of their own, and against that tighter run `bypass=1` still changed two codes at tt, so it stays out. Which
+reference a faster setting must match, and what the CI may cost, wait for the lead (pending `sim-cost`; verification
+record).
 
 Still open, each on `signoff/pending`: the DNL row (one mismatch sample in ten over 0.5 LSB at the middle codes,
 design review DR4; the next part of the plan stores the offsets of stages 1 and 2), the hold bench's read margin
