@@ -2,7 +2,7 @@
 
 # Laufold: 6-bit, 250 kS/s switched-capacitor folding ADC on SKY130
 
-Every figure here comes from **the clean-clone CI of 15c51e0 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the whole sign-off 6310 s)**, written by `make datasheet` at commit 1ee9bda on 2026-12-25. Each is labelled *model* (the real-number SystemVerilog model fitted to block simulations of that corner and sample, stage 1 extracted), *schematic* (transistors, the leaf cells' schematics) or *extracted* (transistors with stage 1 from its layout's extracted netlist, the other blocks from their schematics); the sequencer's rows are labelled *RTL and gates* (its Icarus bench on the RTL and both gate netlists) or *routed* (the OpenROAD flow's routed block).
+Every figure here comes from **the clean-clone CI of 15c51e0 (bash .ci/run, empty HOME, 8 cores, 2026-12-25; the whole sign-off 6310 s)**, written by `make datasheet` at commit b46f904 on 2026-12-25. Each is labelled *model* (the real-number SystemVerilog model fitted to block simulations of that corner and sample, stage 1 extracted), *schematic* (transistors, the leaf cells' schematics) or *extracted* (transistors with stage 1 from its layout's extracted netlist, the other blocks from their schematics); the sequencer's rows are labelled *RTL and gates* (its Icarus bench on the RTL and both gate netlists) or *routed* (the OpenROAD flow's routed block).
 
 ## Features
 
@@ -121,11 +121,11 @@ Stage 1 (`make stage1`: Magic Tcl, the capacitor pairs in common centroid; DRC, 
 
 ## Open items
 
-What the sign-off left open, from `signoff/pending` at commit 1ee9bda:
+What the sign-off left open, from `signoff/pending` at commit b46f904:
 
 - `mc`: the mismatch ramps of `make mc`: on the circuit before the strobed later comparators, 9 of 18 draws fell (seeds 1 to 3, 2026-12-23, verification record), and three runs of seed 2 and seed 3 at ss_hot and ff_hot were never run; on the strobed comparators (design review RV10) the nine draws that fell and `make mc SEED=1` at four corners, SEED=2 and 3 at ss_cold are not run yet (each ramp about an hour of one core on the faster machine, two here; the cores of 2026-12-24 went to the sign-off's own runs)
 - `level-crossing`: level-crossing sampling is later work in the specification
-- `sim-cost`: the whole sign-off within the plan's 220 CPU-minutes (design review RV9): 753 and 909 CPU-minutes in the clean-clone CIs of 15c51e0 and a842bd7 (ramp 298 and 366, model 149 and 179, sine 111 and 105, wake 60 and 104), and 107 and 127 minutes of wall time on two machines of the same description (8 cores, AMD EPYC at 2.45 GHz), against CI's 120; the converter decks' cost is Newton iterations on 1092 MOSFETs at some 250 time points a clock edge, and no faster setting tried keeps the sine's codes (xtrtol=7; bypass=1 changed 4 of 192 at three corners, 2026-12-25), while a tolerance twice as tight changed one signed-off code at ff_hot, so the signed-off records carry an error of their own (against that tighter run bypass=1 still changed two codes at tt, so it stays out; verification record, where the converter decks' time goes); which reference a setting must match, and what the CI may cost, wait for the lead
+- `sim-cost`: the whole sign-off within the plan's 220 CPU-minutes (design review RV9): 753 and 909 CPU-minutes in the clean-clone CIs of 15c51e0 and a842bd7 (ramp 298 and 366, model 149 and 179, sine 111 and 105, wake 60 and 104), and 107 and 127 minutes of wall time on two machines of the same description (8 cores, AMD EPYC at 2.45 GHz), against CI's 120; the converter decks' cost is Newton iterations on 1092 MOSFETs at some 250 time points a clock edge, and no faster setting tried keeps the sine's codes (xtrtol=7; bypass=1 changed 4 of the 192 codes of three corners, 2 at tt and 2 at ff_hot, 2026-12-25), while a tolerance twice as tight changed one signed-off code at ff_hot, so the signed-off records carry an error of their own (against that tighter run bypass=1 still changed two codes at tt, so it stays out; verification record, where the converter decks' time goes); which reference a setting must match, and what the CI may cost, wait for the lead
 - `dnl-draws`: on the circuit of 2026-12-23 the DNL row was met on the sign-off's 10 draws at each corner (worst 0.479 LSB; on the strobed circuit sample 5 misses, laufold:spec:dnl below), but the model over 100 further draws at tt (design review DR4, 2026-12-23, README) puts 13 of them over 0.5 LSB (worst 1.049 LSB, draw 10082), all at codes 31 and 32: stage 1's residue offset, sigma 6.7 mV, against a budget of 2.0 mV for the whole mid-code offset (design failures, item 39); not fixed yet
 - `cmp-slew-flag`: benches/cmp.sp: slew_at_bound can never be 1, as its outer search bin lies at 3.875 mV and its flag at 3.9 mV, so a flip at the search's edge prints a figure, not 999 (found by the model bench's helper, 2026-12-24); not mended yet
 - `model-fits`: model/fit/CORNER.json are the nominal fits of 2026-12-23, made on the circuit before the strobed later comparators and the undrawn stages' new wire loads; `make model` has not been run since (the model bench refits at every run, so the rows do not read these files)
